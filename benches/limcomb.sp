@@ -1,0 +1,172 @@
+limcomb
+.param amp=0.06 harm2=0 vcm=0.9 tsettle=400n
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+ven en_drive 0 pwl(0 0 {tsettle+40n} 0 {tsettle+40.1n} {vdd})
+ren en_drive en 1k
+* The limiters run with en low for tsettle, so their bias has settled before en rises.
+
+* PHASES
+* Each phase starts at its own zero crossing to keep the step on the coupling capacitors small.
+* The second harmonic is shared by every source, so it is common mode to each mate pair.
+vharm harm 0 sin(0 {harm2*amp} 99.8meg 0 0 90)
+vs0 s0 harm dc {vcm} sin({vcm} {amp} 49.9meg {0/16/49.9meg} 0 0)
+rs0 s0 p0 5k
+vs1 s1 harm dc {vcm} sin({vcm} {amp} 49.9meg {1/16/49.9meg} 0 0)
+rs1 s1 p1 5k
+vs2 s2 harm dc {vcm} sin({vcm} {amp} 49.9meg {2/16/49.9meg} 0 0)
+rs2 s2 p2 5k
+vs3 s3 harm dc {vcm} sin({vcm} {amp} 49.9meg {3/16/49.9meg} 0 0)
+rs3 s3 p3 5k
+vs4 s4 harm dc {vcm} sin({vcm} {amp} 49.9meg {4/16/49.9meg} 0 0)
+rs4 s4 p4 5k
+vs5 s5 harm dc {vcm} sin({vcm} {amp} 49.9meg {5/16/49.9meg} 0 0)
+rs5 s5 p5 5k
+vs6 s6 harm dc {vcm} sin({vcm} {amp} 49.9meg {6/16/49.9meg} 0 0)
+rs6 s6 p6 5k
+vs7 s7 harm dc {vcm} sin({vcm} {amp} 49.9meg {7/16/49.9meg} 0 0)
+rs7 s7 p7 5k
+vs8 s8 harm dc {vcm} sin({vcm} {amp} 49.9meg {8/16/49.9meg} 0 0)
+rs8 s8 p8 5k
+vs9 s9 harm dc {vcm} sin({vcm} {amp} 49.9meg {9/16/49.9meg} 0 0)
+rs9 s9 p9 5k
+vs10 s10 harm dc {vcm} sin({vcm} {amp} 49.9meg {10/16/49.9meg} 0 0)
+rs10 s10 p10 5k
+vs11 s11 harm dc {vcm} sin({vcm} {amp} 49.9meg {11/16/49.9meg} 0 0)
+rs11 s11 p11 5k
+vs12 s12 harm dc {vcm} sin({vcm} {amp} 49.9meg {12/16/49.9meg} 0 0)
+rs12 s12 p12 5k
+vs13 s13 harm dc {vcm} sin({vcm} {amp} 49.9meg {13/16/49.9meg} 0 0)
+rs13 s13 p13 5k
+vs14 s14 harm dc {vcm} sin({vcm} {amp} 49.9meg {14/16/49.9meg} 0 0)
+rs14 s14 p14 5k
+vs15 s15 harm dc {vcm} sin({vcm} {amp} 49.9meg {15/16/49.9meg} 0 0)
+rs15 s15 p15 5k
+
+* LIMITERS
+xlim0 p0 x0 x8 l0 en vdd 0 limiter
+xlim1 p1 x1 x9 l1 en vdd 0 limiter
+xlim2 p2 x2 x10 l2 en vdd 0 limiter
+xlim3 p3 x3 x11 l3 en vdd 0 limiter
+xlim4 p4 x4 x12 l4 en vdd 0 limiter
+xlim5 p5 x5 x13 l5 en vdd 0 limiter
+xlim6 p6 x6 x14 l6 en vdd 0 limiter
+xlim7 p7 x7 x15 l7 en vdd 0 limiter
+xlim8 p8 x8 x0 l8 en vdd 0 limiter
+xlim9 p9 x9 x1 l9 en vdd 0 limiter
+xlim10 p10 x10 x2 l10 en vdd 0 limiter
+xlim11 p11 x11 x3 l11 en vdd 0 limiter
+xlim12 p12 x12 x4 l12 en vdd 0 limiter
+xlim13 p13 x13 x5 l13 en vdd 0 limiter
+xlim14 p14 x14 x6 l14 en vdd 0 limiter
+xlim15 p15 x15 x7 l15 en vdd 0 limiter
+
+* COMBINER
+xcomb l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vddc 0 combiner
+cload clk_out 0 50f
+
+.control
+save v(clk_out) v(en) v(vdd) i(vdd) i(vddc) v(xlim0.mid)
+tran 2p 600n 0 20p
+
+* WINDOWS
+let vh = v(vdd)[0]/2
+let tp = 1/49.9e6
+let tend = 600e-9
+let tw = tend - 4*tp
+meas tran ten when v(en)=$&vh rise=1
+meas tran idd avg i(vdd) from=$&tw to=$&tend
+meas tran iddc avg i(vddc) from=$&tw to=$&tend
+meas tran mid_early avg v(xlim0.mid) from=$&ten to=$&ten+tp
+meas tran mid_late avg v(xlim0.mid) from=$&tw to=$&tend
+let idd_ua = -(idd + iddc)*1e6
+let idd_combiner_ua = -iddc*1e6
+let bias_drift_mv = (mid_late - mid_early)*1e3
+
+* EDGE COUNTS
+set thr = "$&vh"
+set t_en = "$&ten"
+set t_win = "$&tw"
+set t_per = "$&tp"
+linearize v(clk_out)
+let step = 2e-12
+let d = v(clk_out) gt $thr
+let ia = floor($t_en/step)
+let s1 = d[1,ia]
+let s0 = d[0,ia-1]
+let edges_before_en = mean(s1*(1-s0))*length(s1)
+let iend = length(d) - 1
+let s1 = d[ia+1,iend]
+let s0 = d[ia,iend-1]
+let rises = mean(s1*(1-s0))*length(s1)
+let edges_min = 1000
+let edges_max = 0
+let i = 0
+while i < 4
+  let ia = floor(($t_win + i*$t_per)/step)
+  let ib = floor(($t_win + (i+1)*$t_per)/step)
+  let s1 = d[ia+1,ib]
+  let s0 = d[ia,ib-1]
+  let n = mean(s1*(1-s0))*length(s1)
+  if n < edges_min
+    let edges_min = n
+  end
+  if n > edges_max
+    let edges_max = n
+  end
+  let i = i + 1
+end
+set n_rise = "$&rises"
+set e_before = "$&edges_before_en"
+set e_min = "$&edges_min"
+set e_max = "$&edges_max"
+setplot tran1
+
+* PERIODS AFTER ENABLE
+* wake_ns runs from en to the start of the first period after which every period is correct.
+let duty_min_pct = 100
+let duty_max_pct = 0
+let t_good = 0
+let j = 1
+while j < $n_rise
+  meas tran ta when v(clk_out)=$&vh rise=$&j from=$&ten
+  meas tran tb when v(clk_out)=$&vh fall=1 from=$&ta
+  let j = j + 1
+  meas tran tc when v(clk_out)=$&vh rise=$&j from=$&ten
+  let duty = 100*(tb - ta)/(tc - ta)
+  let ratio = 8*(tc - ta)/tp
+  if duty < 45 | duty > 55 | ratio < 0.9 | ratio > 1.1
+    let t_good = 0
+  else
+    if t_good = 0
+      let t_good = ta
+    end
+  end
+  if ta >= tw
+    if duty < duty_min_pct
+      let duty_min_pct = duty
+    end
+    if duty > duty_max_pct
+      let duty_max_pct = duty
+    end
+  end
+end
+let wake_ns = (t_good - ten)*1e9
+if t_good = 0
+  let wake_ns = 1000
+end
+
+* FIGURES
+echo "edges_min = $e_min"
+echo "edges_max = $e_max"
+echo "duty_min_pct = $&duty_min_pct"
+echo "duty_max_pct = $&duty_max_pct"
+echo "idd_ua = $&idd_ua"
+echo "idd_combiner_ua = $&idd_combiner_ua"
+echo "wake_ns = $&wake_ns"
+echo "edges_before_en = $e_before"
+echo "bias_drift_mv = $&bias_drift_mv"
+.endc
+.end

@@ -1,0 +1,73 @@
+.subckt eurythm xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd vss
+
+* OSCILLATOR
+xbias vdd vss nbias pbias bias
+xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd vss xo_core
+xdetector xtal_p xtal_n trip over nbias pbias vdd vss detector
+
+* PHASES
+xdriver xtal_p xtal_n outp outn nbias pbias vdd vss driver
+xfilter outp outn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vss polyphase
+
+* LIMITERS
+* Mates k and k+8 share their first-stage outputs through x and xm.
+xlimiter0 p0 x0 x8 l0 en vdd vss limiter
+xlimiter1 p1 x1 x9 l1 en vdd vss limiter
+xlimiter2 p2 x2 x10 l2 en vdd vss limiter
+xlimiter3 p3 x3 x11 l3 en vdd vss limiter
+xlimiter4 p4 x4 x12 l4 en vdd vss limiter
+xlimiter5 p5 x5 x13 l5 en vdd vss limiter
+xlimiter6 p6 x6 x14 l6 en vdd vss limiter
+xlimiter7 p7 x7 x15 l7 en vdd vss limiter
+xlimiter8 p8 x8 x0 l8 en vdd vss limiter
+xlimiter9 p9 x9 x1 l9 en vdd vss limiter
+xlimiter10 p10 x10 x2 l10 en vdd vss limiter
+xlimiter11 p11 x11 x3 l11 en vdd vss limiter
+xlimiter12 p12 x12 x4 l12 en vdd vss limiter
+xlimiter13 p13 x13 x5 l13 en vdd vss limiter
+xlimiter14 p14 x14 x6 l14 en vdd vss limiter
+xlimiter15 p15 x15 x7 l15 en vdd vss limiter
+* The reference limiter has no mate, so its weak inverter loads its own output.
+xlimiter_ref xtal_p xref xref ref_clk vdd vdd vss limiter
+
+* COMBINER
+xcombiner l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vdd vss combiner
+
+* WIRING
+* Estimated wire loads until the core is drawn: about 50 um from each tap to its limiter
+* and 80 um from each limiter to the combiner, at 0.1 fF/um.
+cwire_p0 p0 vss 5f
+cwire_p1 p1 vss 5f
+cwire_p2 p2 vss 5f
+cwire_p3 p3 vss 5f
+cwire_p4 p4 vss 5f
+cwire_p5 p5 vss 5f
+cwire_p6 p6 vss 5f
+cwire_p7 p7 vss 5f
+cwire_p8 p8 vss 5f
+cwire_p9 p9 vss 5f
+cwire_p10 p10 vss 5f
+cwire_p11 p11 vss 5f
+cwire_p12 p12 vss 5f
+cwire_p13 p13 vss 5f
+cwire_p14 p14 vss 5f
+cwire_p15 p15 vss 5f
+cwire_l0 l0 vss 8f
+cwire_l1 l1 vss 8f
+cwire_l2 l2 vss 8f
+cwire_l3 l3 vss 8f
+cwire_l4 l4 vss 8f
+cwire_l5 l5 vss 8f
+cwire_l6 l6 vss 8f
+cwire_l7 l7 vss 8f
+cwire_l8 l8 vss 8f
+cwire_l9 l9 vss 8f
+cwire_l10 l10 vss 8f
+cwire_l11 l11 vss 8f
+cwire_l12 l12 vss 8f
+cwire_l13 l13 vss 8f
+cwire_l14 l14 vss 8f
+cwire_l15 l15 vss 8f
+cwire_outp outp vss 10f
+cwire_outn outn vss 10f
+.ends eurythm

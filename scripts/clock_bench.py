@@ -1,0 +1,242 @@
+"""Clock bench: the whole circuit at one corner, started from the running state."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts import edges  # noqa: E402
+from scripts.rawfile import SpiceOutputError, read_raw  # noqa: E402
+from scripts.spice import Environment  # noqa: E402
+
+ESR = 8.4
+TARGET_AMPLITUDE = 0.80   # detector release level, peak differential
+ENABLE_AT = 40e-9
+SETTLE_LENGTH = 1e-6
+PICK_LENGTH = 400e-9
+PICK_WINDOW = 100e-9
+FIRST_LOAD = 4.4e-12      # pins' load across the crystal, first guess for the kick
+FREQUENCY = 49.9e6
+STEP_LIMIT = "200p"
+TAPS = [f"xdut.p{k}" for k in range(16)]
+GATES = [f"xdut.xlimiter{k}.g" for k in range(16)]
+
+CRYSTAL = """
+* BENCH CRYSTAL
+cpin_p xtal_p 0 8p
+cpin_n xtal_n 0 8p
+rmotional xtal_p xarm 8.4
+lmotional xarm xmid 1.34m
+cmotional xmid xtal_n 7.6f
+* The kick sets the motional current at the operating point and is gone 1 ps later.
+ikick xmid xarm pwl(0 {kick} 1p 0)
+"""
+
+CODE_PINS = """
+vgm3 gm3_drive 0 {vgm3}
+vgm2 gm2_drive 0 {vgm2}
+vgm1 gm1_drive 0 {vgm1}
+vgm0 gm0_drive 0 {vgm0}
+rgm3 gm3_drive gm3 1k
+rgm2 gm2_drive gm2 1k
+rgm1 gm1_drive gm1 1k
+rgm0 gm0_drive gm0 1k
+"""
+
+
+def code_sources(code, vdd):
+    return CODE_PINS.format(**{f"vgm{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
+
+
+def oscillator_deck(env, code, kick):
+    """Crystal with the blocks on its pins: bias, core, detector, driver, reference limiter."""
+    return "\n".join([
+        env.preamble(f"oscillator group at code {code}"),
+        "vsupply vdd 0 {vdd}",
+        CRYSTAL.format(kick=kick),
+        code_sources(code, env.vdd),
+        "xbias vdd 0 nbias pbias bias",
+        "xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd 0 xo_core",
+        "xdetector xtal_p xtal_n trip over nbias pbias vdd 0 detector",
+        "xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver",
+        "xlimiter_ref xtal_p xref xref ref_clk vdd vdd 0 limiter",
+        f".tran 50p {PICK_LENGTH} {PICK_LENGTH - PICK_WINDOW} {STEP_LIMIT}",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        "write pick.raw v(xtal_p) v(xtal_n) i(lmotional)",
+        ".endc",
+        ".end",
+    ])
+
+
+def arm_resistance(time, differential, current):
+    """Amplitude and large-signal negative resistance seen by the motional arm.
+
+    The power that the pins deliver into the arm over whole periods, over the
+    arm's mean square current, is the core's negative resistance at that
+    amplitude. It sustains the crystal when it reaches the ESR.
+    """
+    rising, _ = edges.crossings(time, current, 0.0, 0.05 * np.ptp(current))
+    if rising.size < 3:
+        raise edges.MeasurementError("the crystal current did not oscillate")
+    low, high = rising[0], rising[-1]
+    power = edges.mean_between(time, differential * current, low, high)
+    square = edges.mean_between(time, current * current, low, high)
+    return edges.amplitude(time, differential, low, high), power / square
+
+
+def large_signal(env, code, kick):
+    env.run(f"pick{code}", oscillator_deck(env, code, kick))
+    data = read_raw(env.folder / "pick.raw")
+    time, keep = unique_time(data["time"])
+    differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
+    return arm_resistance(time, differential, data["i(lmotional)"][keep])
+
+
+def unique_time(time):
+    """Indices that keep strictly rising time, dropping repeated points."""
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], keep
+
+
+def pick_code(env, target):
+    """Lowest code whose core sustains the target amplitude, by bisection over 1..15."""
+    kick = target * 2 * math.pi * FREQUENCY * FIRST_LOAD
+    amplitude, resistance = large_signal(env, 15, kick)
+    kick *= target / amplitude
+    print(f"code 15: {amplitude:.3f} V peak differential, large-signal Rneg {resistance:.1f} ohm")
+    if resistance < ESR:
+        return 15, kick, resistance
+    low, high, best = 0, 15, resistance
+    while high - low > 1:
+        code = (low + high) // 2
+        amplitude, resistance = large_signal(env, code, kick)
+        print(f"code {code}: {amplitude:.3f} V peak differential,"
+              f" large-signal Rneg {resistance:.1f} ohm")
+        if resistance >= ESR:
+            high, best = code, resistance
+        else:
+            low = code
+    return high, kick, best
+
+
+def whole_deck(env, code, kick, length, start, saves, initial="", enable=True):
+    edge = f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})" if enable else "0"
+    return "\n".join([
+        env.preamble(f"whole circuit at code {code}"),
+        "vsupply vdd 0 {vdd}",
+        CRYSTAL.format(kick=kick),
+        code_sources(code, env.vdd),
+        f"venable enable_drive 0 {edge}",
+        "renable enable_drive en 1k",
+        "xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 eurythm",
+        "cclock clk_out 0 50f",
+        "ctrip trip 0 5f",
+        "cover over 0 5f",
+        "cref ref_clk 0 5f",
+        initial,
+        f".tran 50p {length} {start} {STEP_LIMIT}",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        f"write whole.raw {saves}",
+        ".endc",
+        ".end",
+    ])
+
+
+def settled_state(env, code, kick):
+    """Run the whole circuit asleep, and return its node voltages at a crystal zero crossing.
+
+    The crossing of the pins' differential voltage is where the motional current
+    peaks and the motional capacitor is near 0 V, the state that an operating
+    point with the kick current reproduces.
+    """
+    start = SETTLE_LENGTH - 2.2 / FREQUENCY
+    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", enable=False))
+    data = read_raw(env.folder / "whole.raw")
+    time, keep = unique_time(data["time"])
+    differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
+    reference = edges.reference_crossings(time, differential)
+    moment = reference[-1]
+
+    state = {}
+    for name, values in data.items():
+        if not name.startswith("v(") or "#" in name or name in ("v(xarm)", "v(xmid)"):
+            continue
+        if "_drive" in name or name == "v(vdd)":
+            continue
+        state[name[2:-1]] = float(np.interp(moment, time, values[keep]))
+    current = float(np.interp(moment, time, data["i(lmotional)"][keep]))
+
+    gates = [name for name in GATES if f"v({name})" in data]
+    drift = 0.0
+    if len(reference) >= 3:
+        for name in gates:
+            means = edges.cycle_means(time, data[f"v({name})"][keep], reference[-3:])
+            drift = max(drift, abs(means[1] - means[0]))
+    return state, current, drift, len(gates)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--amplitude", type=float, default=TARGET_AMPLITUDE,
+                        help="crystal amplitude at the start, volts peak differential")
+    options = parser.parse_args()
+
+    env = Environment()
+    code, kick, resistance = pick_code(env, options.amplitude)
+    print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm"
+          f" at {options.amplitude:.2f} V peak differential")
+
+    state, current, gate_drift, gate_count = settled_state(env, code, kick)
+    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
+
+    period = 1 / FREQUENCY
+    length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
+    probes = ["v(clk_out)", "v(xtal_p)", "v(xtal_n)", "v(en)", "i(vsupply)"]
+    probes += [f"v({name})" for name in TAPS]
+    env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), initial))
+    data = read_raw(env.folder / "whole.raw")
+    time, keep = unique_time(data["time"])
+    trace = {name: values[keep] for name, values in data.items()}
+    differential = trace["v(xtal_p)"] - trace["v(xtal_n)"]
+
+    result = edges.clock_figures(time, trace["v(clk_out)"], differential, trace["v(en)"],
+                                 -trace["i(vsupply)"], env.vdd)
+    low, high = (value * 1e-9 for value in result["window_ns"])
+
+    reference = edges.reference_crossings(time, differential)
+    common = edges.cycle_means(time, 0.5 * (trace["v(xtal_p)"] + trace["v(xtal_n)"]), reference)
+    swings = [edges.amplitude(time, differential, first, second)
+              for first, second in zip(reference[:-1], reference[1:])]
+    taps = {name: edges.amplitude(time, trace[f"v({name})"], low, high) for name in TAPS}
+    weakest, tap_amplitude = edges.smallest(taps)
+
+    for count in result["edges"]:
+        print(f"edges = {count}")
+    for duty in result["duty_pct"]:
+        print(f"duty_pct = {duty:.3f}")
+    print(f"idd_ma = {result['idd_ma']:.4f}")
+    print(f"settle_ns = {result['settle_ns']:.2f}")
+    print(f"early_edges = {result['early_edges']}")
+    print(f"runts = {result['runts']}")
+    print(f"code = {code}")
+    print(f"amplitude_v = {swings[0]:.4f}")
+    print(f"tap_min_mv = {1e3 * tap_amplitude:.2f}")
+    print(f"cm_drift_mv = {1e3 * (max(common) - min(common)):.3f}")
+    print(f"amplitude_drift_pct = {100 * abs(swings[-1] - swings[0]) / swings[0]:.3f}")
+    if gate_count:
+        print(f"gate_drift_mv = {1e3 * gate_drift:.4f}")
+    print(f"weakest tap {weakest}, crystal period {result['tref_ns']:.4f} ns,"
+          f" window {result['window_ns'][0]:.2f} to {result['window_ns'][1]:.2f} ns")
+    print(f"clock bench CPU time {env.cpu_seconds:.0f} s at {env.corner}")
+
+
+if __name__ == "__main__":
+    main()
