@@ -1,17 +1,20 @@
 detector: trip, release and over levels in peak differential volts at the pins
-* xo_core at code 15 holds the pins' own common mode; a floating differential 49.9 MHz sine of
-* peak env (volts, differential) rides on it. env ramps 0.7 -> 1.75 V in 3 us, holds, then back
-* to 0.7 V in 3 us (0.18 V/us a pin), slowly enough for the held capacitor (droop about 0.6 V/us) to track.
-* trip_v / over_v: env when trip / over first rise; release_v: env when trip falls.
 vdd vdd 0 {vdd}
 xb vdd 0 nbias pbias bias
+xd xtal_p xtal_n trip over nbias pbias vdd 0 detector
+
+* PINS
+* xo_core at code 15 holds the pins' own common mode, and a floating sine of peak env rides on it.
 xo xtal_p xtal_n vdd vdd vdd vdd nbias vdd 0 xo_core
 cp xtal_p 0 8p
 cn xtal_n 0 8p
-venv env 0 pwl(0 0.7 0.2u 0.7 3.2u 1.75 3.3u 1.75 6.3u 0.7)
 bp xtal_p mid v = v(env) / 2 * sin(2 * pi * 49.9e6 * time)
 bn mid xtal_n v = v(env) / 2 * sin(2 * pi * 49.9e6 * time)
-xd xtal_p xtal_n trip over nbias pbias vdd 0 detector
+
+* AMPLITUDE RAMP
+* 0.35 V/us up and down, slow enough for the hold capacitor to track the peak.
+venv env 0 pwl(0 0.7 0.2u 0.7 3.2u 1.75 3.3u 1.75 6.3u 0.7)
+
 .control
 tran 0.1n 6.3u 0 0.1n
 let half = {vdd} / 2

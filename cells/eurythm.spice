@@ -70,4 +70,12 @@ cwire_l14 l14 vss 8f
 cwire_l15 l15 vss 8f
 cwire_outp outp vss 10f
 cwire_outn outn vss 10f
+* pins to core, detector, driver and reference limiter, about 200 um each
+cwire_xtal_p xtal_p vss 20f
+cwire_xtal_n xtal_n vss 20f
+* en to sixteen limiters and the combiner, about 300 um
+cwire_en en vss 30f
+* bias lines, about 200 um each
+cwire_nbias nbias vss 20f
+cwire_pbias pbias vss 20f
 .ends eurythm

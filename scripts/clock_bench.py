@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import edges  # noqa: E402
-from scripts.rawfile import SpiceOutputError, read_raw  # noqa: E402
+from scripts.rawfile import read_raw  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
 
 ESR = 8.4
@@ -125,7 +125,7 @@ def pick_code(env, target):
     return high, kick, best
 
 
-def whole_deck(env, code, kick, length, start, saves, initial="", enable=True):
+def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable=True):
     edge = f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})" if enable else "0"
     return "\n".join([
         env.preamble(f"whole circuit at code {code}"),
@@ -144,7 +144,7 @@ def whole_deck(env, code, kick, length, start, saves, initial="", enable=True):
         ".control",
         "set filetype=ascii",
         "run",
-        f"write whole.raw {saves}",
+        f"write {raw} {saves}",
         ".endc",
         ".end",
     ])
@@ -157,9 +157,10 @@ def settled_state(env, code, kick):
     peaks and the motional capacitor is near 0 V, the state that an operating
     point with the kick current reproduces.
     """
-    start = SETTLE_LENGTH - 2.2 / FREQUENCY
-    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", enable=False))
-    data = read_raw(env.folder / "whole.raw")
+    start = SETTLE_LENGTH - 3.5 / FREQUENCY
+    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
+                                 enable=False))
+    data = read_raw(env.folder / "settle.raw")
     time, keep = unique_time(data["time"])
     differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
     reference = edges.reference_crossings(time, differential)
@@ -174,13 +175,16 @@ def settled_state(env, code, kick):
         state[name[2:-1]] = float(np.interp(moment, time, values[keep]))
     current = float(np.interp(moment, time, data["i(lmotional)"][keep]))
 
-    gates = [name for name in GATES if f"v({name})" in data]
+    missing = [name for name in GATES if f"v({name})" not in data]
+    if missing:
+        raise edges.MeasurementError(f"the settling run lacks the limiter gates {missing}")
+    if len(reference) < 3:
+        raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
     drift = 0.0
-    if len(reference) >= 3:
-        for name in gates:
-            means = edges.cycle_means(time, data[f"v({name})"][keep], reference[-3:])
-            drift = max(drift, abs(means[1] - means[0]))
-    return state, current, drift, len(gates)
+    for name in GATES:
+        means = edges.cycle_means(time, data[f"v({name})"][keep], reference[-3:])
+        drift = max(drift, abs(means[1] - means[0]))
+    return state, current, drift
 
 
 def main():
@@ -194,15 +198,16 @@ def main():
     print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm"
           f" at {options.amplitude:.2f} V peak differential")
 
-    state, current, gate_drift, gate_count = settled_state(env, code, kick)
+    state, current, gate_drift = settled_state(env, code, kick)
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
 
     period = 1 / FREQUENCY
     length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
     probes = ["v(clk_out)", "v(xtal_p)", "v(xtal_n)", "v(en)", "i(vsupply)"]
     probes += [f"v({name})" for name in TAPS]
-    env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), initial))
-    data = read_raw(env.folder / "whole.raw")
+    env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), "clock.raw",
+                                initial))
+    data = read_raw(env.folder / "clock.raw")
     time, keep = unique_time(data["time"])
     trace = {name: values[keep] for name, values in data.items()}
     differential = trace["v(xtal_p)"] - trace["v(xtal_n)"]
@@ -231,8 +236,7 @@ def main():
     print(f"tap_min_mv = {1e3 * tap_amplitude:.2f}")
     print(f"cm_drift_mv = {1e3 * (max(common) - min(common)):.3f}")
     print(f"amplitude_drift_pct = {100 * abs(swings[-1] - swings[0]) / swings[0]:.3f}")
-    if gate_count:
-        print(f"gate_drift_mv = {1e3 * gate_drift:.4f}")
+    print(f"gate_drift_mv = {1e3 * gate_drift:.4f}")
     print(f"weakest tap {weakest}, crystal period {result['tref_ns']:.4f} ns,"
           f" window {result['window_ns'][0]:.2f} to {result['window_ns'][1]:.2f} ns")
     print(f"clock bench CPU time {env.cpu_seconds:.0f} s at {env.corner}")

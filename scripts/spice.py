@@ -36,7 +36,7 @@ class Environment:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.cpu_seconds = 0.0
 
-    def preamble(self, title, options="reltol=1e-4"):
+    def preamble(self, title, options="reltol=1e-4 klu"):
         """Title, models, cells and the top cell for a deck of this bench."""
         return "\n".join([
             title,
