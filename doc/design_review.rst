@@ -27,7 +27,9 @@ First review
      - A 5 to 20 fF limiter load on unequal ladder tap impedances lags the mid taps by degrees.
      - high
      - Series resistors per tap, tuned with the limiters' real input load.
-     - polyphase bench (phase_err_deg, own row polyphase_phase) and the duty row.
+     - polyphase bench (phase_err_deg, own row polyphase_phase) and the duty row. The series
+       resistors could not be tuned for the real load, so every output is now a divider with the
+       same source impedance. 0.29 to 0.55 degree against 0.27, still open.
    * - DR-2
      - The amplitude chain leaves the weakest tap under the limiter floor.
      - high
@@ -107,8 +109,10 @@ Second review
      - high
      - The settling run holds the whole circuit asleep (polyphase and limiters included) for 1 us,
        and the clock run starts from its state.
-     - clock bench (gate_drift_mv, the largest change of a limiter gate's cycle mean over the
-       last crystal period of the settling run). The spur and agree benches are not built yet.
+     - clock bench, own row limiter_settle (gate_drift_mv, the largest change of a limiter
+       gate's cycle mean over the last crystal period of the settling run). It reads 2.9 to
+       8.3 uV, so ss_cold and ss_hot are still above 0.1 mV per bias time constant. The spur and
+       agree benches are not built yet.
    * - SR-2
      - Tracking only steps up, so supply and temperature can double the amplitude after the
        search and clip the followers.
@@ -124,5 +128,6 @@ Second review
      - high
      - The detector threshold comes from a current-mode bandgap, so release holds at or above
        0.80 V over the corners.
-     - detector bench (own row detector_release, release_v at least 0.80 V at every corner). A
-       lower measured level counting as a search failure waits for the search bench.
+     - detector bench (own row detector_release, release_v at least 0.80 V at every corner,
+       0.806 V at ss_cold). A lower measured level counting as a search failure waits for the
+       search bench.

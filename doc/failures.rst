@@ -40,6 +40,24 @@ Fractional resistor values
    Series values built from parallel units doubled or quadrupled the resistors' own capacitance
    per ohm and moved phases by more than a degree. Only whole series units are used now.
 
+Ladder taps moved by the real limiter load
+   The first filter split the quadrature outputs with a 7:5:5:7 ladder ring and series resistors
+   tuned for exactly 10 fF on each output. In the whole circuit the limiter input (about 11 fF in
+   parallel with 285 kOhm) and 5 fF of wire moved the taps by up to 7 degrees, because their own
+   impedances were 30 to 70 kOhm and unequal by tap type. Each output is now a divider from two
+   quadrature nodes, with the same source impedance (about 25 kOhm) on every output, so an equal
+   load on all sixteen scales them alike. The whole-circuit taps are within 0.26 degree at tt.
+
+Followers cut off by a low filter impedance
+   Halving the whole filter's impedance made it draw about 220 uA peak against the followers'
+   180 uA sinks. The followers cut off (third harmonic at -29 dBc) and the phase error rose to
+   2.9 degrees. The first stage keeps its earlier impedance, for about 125 uA peak.
+
+Push-pull followers
+   Driving each follower's sink from the opposite pin raised the driver gain to 1.15, but doubled
+   the supply current to 731 uA by square-law rectification, with the third harmonic at -26 dBc
+   and 6.7 degrees of phase error. The change was reverted, and the gain stays at 0.85.
+
 Limiter and combiner
 --------------------
 
@@ -59,6 +77,16 @@ Slow first-stage output and low duty
    duty of l_k was 38%. With the degenerated small-gate weak inverter and a wide header and footer
    (5 and 2 um), the second stage follows the first and the duty is 49.8%.
 
+First stage too slow for unequal tap amplitudes (open)
+   In the whole circuit the duty is 54 to 65% although the taps are within 0.26 degree. A run at
+   tt that saved the limiter nodes shows the cause. The first stage takes 2.5 to 2.9 ns from its
+   gate crossing to its output crossing, because 15 uA slews its output and the 400 kOhm
+   T-network resistor, the second stage and the mate inverter load it. Taps of 0.707 and 0.766 of
+   the quadrature amplitude then come out up to 250 ps apart from their ideal spacing. Rising
+   output edges come from the even limiters and falling edges from the odd ones, so the spacing
+   error is a duty error. The fix is a faster first stage with a lighter output node. It is not
+   in this cut, and the duty and wake rows stay on the pending list.
+
 Benches
 -------
 
@@ -70,3 +98,17 @@ Sine sources starting at t=0
 Degree units in ngspice control scripts
    With set units=degrees, ngspice's cos and sin take degrees, and a rotation written in radians
    gave 172 degrees of phase error in the polyphase bench. The bench rotates by k times 22.5.
+
+Limiter gate drift that read zero
+   The clock bench kept the last 2.2 crystal periods of the settling run, which held only two
+   reference crossings. The gate drift loop needs three, so it never ran and the figure printed
+   0. The bench now keeps 3.5 periods and stops with an error when fewer than three crossings or
+   any limiter gate is missing.
+
+Clock bench over its CPU budget
+   The clock bench takes 9 to 13 CPU minutes a corner against a budget of 8. Each Newton iteration
+   of the whole circuit costs about 6 ms, mostly device evaluation, and after enable every 400 MHz
+   edge needs small steps. A larger step limit and another integration method did not help, and
+   KLU saved about 14%. The settling run (1 us, about 3 minutes) cannot be shortened because the
+   pin common mode at ss_cold still moves 0.84 mV over the clock run. The miss is on the pending
+   list.

@@ -99,7 +99,7 @@ def large_signal(env, code, kick):
 
 
 def unique_time(time):
-    """Indices that keep strictly rising time, dropping repeated points."""
+    """Strictly rising time and the mask that keeps it, dropping repeated points."""
     keep = np.concatenate(([True], np.diff(time) > 0))
     return time[keep], keep
 
