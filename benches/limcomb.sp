@@ -1,5 +1,5 @@
 limcomb
-.param amp=0.06 harm2=0 vcm=0.9 tsettle=400n
+.param amp=0.06 odd=1.0833 harm2=0 vcm=0.9 tsettle=400n rsource=25k
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}
@@ -11,39 +11,41 @@ ren en_drive en 1k
 * PHASES
 * Each phase starts at its own zero crossing to keep the step on the coupling capacitors small.
 * The second harmonic is shared by every source, so it is common mode to each mate pair.
+* Every source has the polyphase's 25 kOhm output impedance. The taps at 22.5 and 67.5 degrees
+* (odd k) are 1.083 times larger than the others, so they run at amp*odd.
 vharm harm 0 sin(0 {harm2*amp} 99.8meg 0 0 90)
 vs0 s0 harm dc {vcm} sin({vcm} {amp} 49.9meg {0/16/49.9meg} 0 0)
-rs0 s0 p0 5k
-vs1 s1 harm dc {vcm} sin({vcm} {amp} 49.9meg {1/16/49.9meg} 0 0)
-rs1 s1 p1 5k
+rs0 s0 p0 {rsource}
+vs1 s1 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {1/16/49.9meg} 0 0)
+rs1 s1 p1 {rsource}
 vs2 s2 harm dc {vcm} sin({vcm} {amp} 49.9meg {2/16/49.9meg} 0 0)
-rs2 s2 p2 5k
-vs3 s3 harm dc {vcm} sin({vcm} {amp} 49.9meg {3/16/49.9meg} 0 0)
-rs3 s3 p3 5k
+rs2 s2 p2 {rsource}
+vs3 s3 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {3/16/49.9meg} 0 0)
+rs3 s3 p3 {rsource}
 vs4 s4 harm dc {vcm} sin({vcm} {amp} 49.9meg {4/16/49.9meg} 0 0)
-rs4 s4 p4 5k
-vs5 s5 harm dc {vcm} sin({vcm} {amp} 49.9meg {5/16/49.9meg} 0 0)
-rs5 s5 p5 5k
+rs4 s4 p4 {rsource}
+vs5 s5 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {5/16/49.9meg} 0 0)
+rs5 s5 p5 {rsource}
 vs6 s6 harm dc {vcm} sin({vcm} {amp} 49.9meg {6/16/49.9meg} 0 0)
-rs6 s6 p6 5k
-vs7 s7 harm dc {vcm} sin({vcm} {amp} 49.9meg {7/16/49.9meg} 0 0)
-rs7 s7 p7 5k
+rs6 s6 p6 {rsource}
+vs7 s7 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {7/16/49.9meg} 0 0)
+rs7 s7 p7 {rsource}
 vs8 s8 harm dc {vcm} sin({vcm} {amp} 49.9meg {8/16/49.9meg} 0 0)
-rs8 s8 p8 5k
-vs9 s9 harm dc {vcm} sin({vcm} {amp} 49.9meg {9/16/49.9meg} 0 0)
-rs9 s9 p9 5k
+rs8 s8 p8 {rsource}
+vs9 s9 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {9/16/49.9meg} 0 0)
+rs9 s9 p9 {rsource}
 vs10 s10 harm dc {vcm} sin({vcm} {amp} 49.9meg {10/16/49.9meg} 0 0)
-rs10 s10 p10 5k
-vs11 s11 harm dc {vcm} sin({vcm} {amp} 49.9meg {11/16/49.9meg} 0 0)
-rs11 s11 p11 5k
+rs10 s10 p10 {rsource}
+vs11 s11 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {11/16/49.9meg} 0 0)
+rs11 s11 p11 {rsource}
 vs12 s12 harm dc {vcm} sin({vcm} {amp} 49.9meg {12/16/49.9meg} 0 0)
-rs12 s12 p12 5k
-vs13 s13 harm dc {vcm} sin({vcm} {amp} 49.9meg {13/16/49.9meg} 0 0)
-rs13 s13 p13 5k
+rs12 s12 p12 {rsource}
+vs13 s13 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {13/16/49.9meg} 0 0)
+rs13 s13 p13 {rsource}
 vs14 s14 harm dc {vcm} sin({vcm} {amp} 49.9meg {14/16/49.9meg} 0 0)
-rs14 s14 p14 5k
-vs15 s15 harm dc {vcm} sin({vcm} {amp} 49.9meg {15/16/49.9meg} 0 0)
-rs15 s15 p15 5k
+rs14 s14 p14 {rsource}
+vs15 s15 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {15/16/49.9meg} 0 0)
+rs15 s15 p15 {rsource}
 
 * LIMITERS
 xlim0 p0 x0 x8 l0 en vdd 0 limiter
@@ -69,6 +71,7 @@ cload clk_out 0 50f
 
 .control
 save v(clk_out) v(en) v(vdd) i(vdd) i(vddc) v(xlim0.mid)
++ v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(l8) v(l9) v(l10) v(l11) v(l12) v(l13) v(l14) v(l15)
 tran 2p 600n 0 20p
 
 * WINDOWS
@@ -158,6 +161,109 @@ if t_good = 0
   let wake_ns = 1000
 end
 
+* LIMITER SPACING
+* Rising edges of l0..l15 over one late period, each against the next, ideally tp/16 apart.
+let tsp = tend - 2.5*tp
+meas tran r0 when v(l0)=$&vh rise=1 from=$&tsp
+let tf = r0 + (1-0.5)*tp/16
+meas tran r1 when v(l1)=$&vh rise=1 from=$&tf
+let tf = r0 + (2-0.5)*tp/16
+meas tran r2 when v(l2)=$&vh rise=1 from=$&tf
+let tf = r0 + (3-0.5)*tp/16
+meas tran r3 when v(l3)=$&vh rise=1 from=$&tf
+let tf = r0 + (4-0.5)*tp/16
+meas tran r4 when v(l4)=$&vh rise=1 from=$&tf
+let tf = r0 + (5-0.5)*tp/16
+meas tran r5 when v(l5)=$&vh rise=1 from=$&tf
+let tf = r0 + (6-0.5)*tp/16
+meas tran r6 when v(l6)=$&vh rise=1 from=$&tf
+let tf = r0 + (7-0.5)*tp/16
+meas tran r7 when v(l7)=$&vh rise=1 from=$&tf
+let tf = r0 + (8-0.5)*tp/16
+meas tran r8 when v(l8)=$&vh rise=1 from=$&tf
+let tf = r0 + (9-0.5)*tp/16
+meas tran r9 when v(l9)=$&vh rise=1 from=$&tf
+let tf = r0 + (10-0.5)*tp/16
+meas tran r10 when v(l10)=$&vh rise=1 from=$&tf
+let tf = r0 + (11-0.5)*tp/16
+meas tran r11 when v(l11)=$&vh rise=1 from=$&tf
+let tf = r0 + (12-0.5)*tp/16
+meas tran r12 when v(l12)=$&vh rise=1 from=$&tf
+let tf = r0 + (13-0.5)*tp/16
+meas tran r13 when v(l13)=$&vh rise=1 from=$&tf
+let tf = r0 + (14-0.5)*tp/16
+meas tran r14 when v(l14)=$&vh rise=1 from=$&tf
+let tf = r0 + (15-0.5)*tp/16
+meas tran r15 when v(l15)=$&vh rise=1 from=$&tf
+let tf = r0 + (16-0.5)*tp/16
+meas tran r16 when v(l0)=$&vh rise=1 from=$&tf
+let spacing_err_ps = 0
+let e = abs(r1 - r0 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r2 - r1 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r3 - r2 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r4 - r3 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r5 - r4 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r6 - r5 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r7 - r6 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r8 - r7 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r9 - r8 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r10 - r9 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r11 - r10 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r12 - r11 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r13 - r12 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r14 - r13 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r15 - r14 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let e = abs(r16 - r15 - tp/16)
+if e > spacing_err_ps
+  let spacing_err_ps = e
+end
+let spacing_err_ps = spacing_err_ps*1e12
+
 * FIGURES
 echo "edges_min = $e_min"
 echo "edges_max = $e_max"
@@ -168,5 +274,6 @@ echo "idd_combiner_ua = $&idd_combiner_ua"
 echo "wake_ns = $&wake_ns"
 echo "edges_before_en = $e_before"
 echo "bias_drift_mv = $&bias_drift_mv"
+echo "spacing_err_ps = $&spacing_err_ps"
 .endc
 .end
