@@ -29,7 +29,8 @@ First review
      - Series resistors per tap, tuned with the limiters' real input load.
      - polyphase bench (phase_err_deg, own row polyphase_phase) and the duty row. The series
        resistors could not be tuned for the real load, so every output is now a divider with the
-       same source impedance. 0.29 to 0.55 degree against 0.27, still open.
+       same source impedance. 0.38 to 0.44 degree at the limiter gates against 0.27, still
+       open, while the duty row is met at every corner.
    * - DR-2
      - The amplitude chain leaves the weakest tap under the limiter floor.
      - high
@@ -66,8 +67,9 @@ First review
      - The followers' common-mode second harmonic moves single-ended limiter crossings.
      - high
      - Weak back-to-back inverters join the first stages of limiters k and k+8.
-     - clock bench at the release level and clock_high at the upper detector level, every corner.
-       limcomb bench with 8% common-mode second harmonic (run once at tt).
+     - clock bench at the release level (duty met) and clock_high at the upper detector level
+       (duty missed), every corner. limcomb bench with 8% common-mode second harmonic (run once
+       at tt with the earlier limiter).
    * - DR-9
      - Undefined windows let missing edges or sleep current pass.
      - medium
@@ -110,9 +112,9 @@ Second review
      - The settling run holds the whole circuit asleep (polyphase and limiters included) for 1 us,
        and the clock run starts from its state.
      - clock bench, own row limiter_settle (gate_drift_mv, the largest change of a limiter
-       gate's cycle mean over the last crystal period of the settling run). It reads 2.9 to
-       8.3 uV, so ss_cold and ss_hot are still above 0.1 mV per bias time constant. The spur and
-       agree benches are not built yet.
+       gate's cycle mean over the last crystal period of the settling run). It reads 0.2 to
+       0.9 uV, well under 0.1 mV per bias time constant of about 80 ns. The spur and agree
+       benches are not built yet.
    * - SR-2
      - Tracking only steps up, so supply and temperature can double the amplitude after the
        search and clip the followers.
@@ -120,8 +122,10 @@ Second review
      - The detector has an upper level (over, about 1.5 V peak differential, more than one code
        step above trip). The search must step the code down when over stays asserted for a whole
        wait.
-     - detector bench (over_v), clock_high bench (clock started at the upper level, code 15, every
-       corner). The step-down rule waits for gm_search, which is not built yet.
+     - detector bench (over_v 1.46 to 1.54 V), clock_high bench (clock started at the upper
+       level, code 15, every corner). clock_high keeps 8 edges but its duty reads 45.9 to 86.7%,
+       so the case holds and stays open. The step-down rule waits for gm_search, which is not
+       built yet.
    * - SR-3
      - A threshold made from vdd - VGS lets release fall to about 0.55 V at ss_cold, and no row
        checks it.

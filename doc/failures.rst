@@ -77,15 +77,29 @@ Slow first-stage output and low duty
    duty of l_k was 38%. With the degenerated small-gate weak inverter and a wide header and footer
    (5 and 2 um), the second stage follows the first and the duty is 49.8%.
 
-First stage too slow for unequal tap amplitudes (open)
-   In the whole circuit the duty is 54 to 65% although the taps are within 0.26 degree. A run at
-   tt that saved the limiter nodes shows the cause. The first stage takes 2.5 to 2.9 ns from its
-   gate crossing to its output crossing, because 15 uA slews its output and the 400 kOhm
-   T-network resistor, the second stage and the mate inverter load it. Taps of 0.707 and 0.766 of
-   the quadrature amplitude then come out up to 250 ps apart from their ideal spacing. Rising
-   output edges come from the even limiters and falling edges from the odd ones, so the spacing
-   error is a duty error. The fix is a faster first stage with a lighter output node. It is not
-   in this cut, and the duty and wake rows stay on the pending list.
+First stage too slow for unequal tap amplitudes
+   With the divider filter the whole circuit still gave a duty of 54 to 65% although the taps
+   were within 0.26 degree. A run at tt that saved the limiter nodes showed the cause. The first
+   stage took 2.5 to 2.9 ns from its gate crossing to its output crossing, because its output
+   carried the 400 kOhm end of the T-network, the second stage and the mate inverter, and it
+   worked as an integrator. Taps of 0.707 and 0.766 of the quadrature amplitude then came out up
+   to 250 ps off their ideal spacing, and rising output edges come from the even limiters while
+   falling edges come from the odd ones. The T-network is now turned round, with its 50 kOhm arm
+   at the output. The middle node is an ac ground, so the arm holds the first stage at a gain of
+   about 8 with its pole far above 50 MHz, and the channels are 0.35 um. The first stage now
+   takes about 0.2 ns at tt, and the duty at tt is 50.6 to 51.8%.
+
+Second stage tripping away from the first
+   A smaller second stage with another channel length and ratio no longer tripped where the first
+   stage's output is biased, which added about 700 ps and unequal edges. The second stage stays an
+   exact copy of the first.
+
+Limiter random edge error (open)
+   The lower first-stage gain divides the second stage's trip offset by only about 8. Ten
+   mismatch seeds of a scratch testbench at tt gave 110 ps sigma of limiter delay at 60 mV (34 ps
+   at 250 mV), against a budget of 22 ps. The earlier cell gave 60 ps on eight seeds and missed
+   too. A second ac-coupled, self-biased gain stage ahead of the gated stage is the likely fix.
+   The spur bench that will judge it is not built yet.
 
 Benches
 -------
@@ -106,7 +120,7 @@ Limiter gate drift that read zero
    any limiter gate is missing.
 
 Clock bench over its CPU budget
-   The clock bench takes 9 to 13 CPU minutes a corner against a budget of 8. Each Newton iteration
+   The clock bench takes 10 to 14 CPU minutes a corner against a budget of 8. Each Newton iteration
    of the whole circuit costs about 6 ms, mostly device evaluation, and after enable every 400 MHz
    edge needs small steps. A larger step limit and another integration method did not help, and
    KLU saved about 14%. The settling run (1 us, about 3 minutes) cannot be shortened because the

@@ -46,26 +46,27 @@ upper detector level (1.5 V) with code 15.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Rising edges per crystal period (clock) | exactly 8 | 8 | 8 | 8 | 8 | met |
-| Duty of every output period, % (clock) | 45 to 55 | 54.5 to 56.9 | 57.7 to 64.8 | 53.9 to 57.4 | 54.1 to 56.3 | missed |
-| Correct output after enable, ns (clock) | 100 at most | 324 | 324 | 324 | 324 | missed, follows duty |
-| Supply current enabled, mA (clock) | 2 at most | 0.90 | | | | met |
+| Duty of every output period, % (clock) | 45 to 55 | 50.6 to 51.8 | 51.4 to 53.7 | 51.5 to 53.1 | 50.2 to 50.6 | met |
+| Correct output after enable, ns (clock) | 100 at most | 3.3 | 5.1 | 5.3 | 1.5 | met |
+| Supply current enabled, mA (clock) | 2 at most | 1.16 | | | | met |
 | Negative resistance at code 15, ohm (xo) | 42 at least | 127 | 116 | 92 | 176 | met |
 | Kick residual at code 15, % (xo_kick) | 10 at most | 0.014 | 0.007 | 0.49 | 0.00001 | met |
 | Edges before enable (clock) | 0 | 0 | 0 | 0 | 0 | met |
-| Pin common-mode drift, mV (clock) | 1 at most | 0.09 | 0.84 | 0.16 | 0.09 | met |
-| Crystal amplitude drift, % (clock) | 1 at most | 0.04 | 0.03 | 0.03 | 0.06 | met |
-| Smallest limiter input, mV (clock) | 60 at least | 60.5 | 61.9 | 61.9 | 59.7 | missed at ff_cold |
+| Pin common-mode drift, mV (clock) | 1 at most | 0.10 | 0.85 | 0.18 | 0.08 | met |
+| Crystal amplitude drift, % (clock) | 1 at most | 0.05 | 0.04 | 0.03 | 0.03 | met |
+| Limiter gate drift per crystal period, mV (clock) | 0.025 at most | 0.0002 | 0.0009 | 0.0004 | 0.0003 | met |
+| Smallest limiter input, mV (clock) | 60 at least | 64.3 | 65.8 | 65.5 | 63.1 | met |
 | Rising edges per period at 1.5 V (clock_high) | exactly 8 | 8 | 8 | 8 | 8 | met |
-| Duty at 1.5 V, % (clock_high) | 45 to 55 | 51.1 to 58.5 | 47.3 to 64.9 | 43.4 to 63.3 | 51.9 to 54.1 | missed |
+| Duty at 1.5 V, % (clock_high) | 45 to 55 | 45.9 to 57.6 | 46.1 to 78.3 | 49.4 to 86.7 | 48.4 to 50.9 | missed |
 | Detector release, V peak differential (detector) | 0.80 at least | 0.859 | 0.806 | 0.865 | 0.851 | met |
 | Image rejection, dB (polyphase) | 52 at least | 74.7 | 66.1 | 64.7 | 66.0 | met |
-| Worst phase error at the limiter gates, degrees (polyphase) | 0.27 at most | 0.46 | 0.51 | 0.55 | 0.29 | missed |
+| Worst phase error at the limiter gates, degrees (polyphase) | 0.27 at most | 0.44 | 0.38 | 0.43 | 0.42 | missed |
 
 The spur, model agreement, search, reset and flow rows have no bench yet, and the edges row is not
 yet run with the filter extracted. `signoff/pending` lists each of these and every missed row
 with its cause. The detector's trip level reads 0.917 to 0.966 V and its upper level 1.46 to
-1.54 V on the same bench. The clock bench takes 9 to 13 CPU minutes a corner (its log prints the
-time), against a budget of 8.
+1.54 V on the same bench. The clock bench takes 10 to 14 CPU minutes a corner when eight runs share the machine (its log
+prints the time), against a budget of 8.
 
 ## Use
 
