@@ -1,4 +1,4 @@
-limcomb
+limcomb: sixteen limiters and the combiner, fed from ideal phases through 25 kOhm
 .param amp=0.06 odd=1.0833 harm2=0 vcm=0.9 tsettle=400n rsource=25k
 
 * SUPPLY AND ENABLE

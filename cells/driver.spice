@@ -1,5 +1,5 @@
 .subckt driver xtal_p xtal_n outp outn nbias pbias vdd vss
-* pbias is not used by this version of the driver.
+* pbias is unused here and kept so every block takes the same bias lines.
 
 * GATE BIAS REPLICA
 * The replica source sits at 3/4 of (vdd - Vgs), which centres the follower outputs in their
