@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a fault that a simulation showed while the first cut was built, with its cause and
-the fix that went into the circuit or bench.
+the fix that went into the circuit or bench. Every figure here is from the schematic netlists,
+run with ``signoff sim signoff/eurythm.toml BENCH --corner CORNER`` on the bench that the entry
+names (clock, xo, detector, polyphase or limcomb), at tt unless a corner is given. The limiter
+mismatch figure comes from a testbench outside the repository, and the entry says so.
 
 Oscillator
 ----------
