@@ -7,9 +7,7 @@ sim:
 	signoff sim signoff/eurythm.toml clock --corner tt
 
 corners:
-	for corner in tt ss_cold ss_hot ff_cold; do \
-		signoff sim signoff/eurythm.toml clock --corner $$corner || exit 1; \
-	done
+	signoff sim signoff/eurythm.toml clock --corner tt,ss_cold,ss_hot,ff_cold -j 4
 
 unit:
 	$(PYTHON) -m pytest -q tests

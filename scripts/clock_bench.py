@@ -180,10 +180,11 @@ def settled_state(env, code, kick):
         raise edges.MeasurementError(f"the settling run lacks the limiter gates {missing}")
     if len(reference) < 3:
         raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
-    drift = 0.0
+    drifts = {}
     for name in GATES:
         means = edges.cycle_means(time, data[f"v({name})"][keep], reference[-3:])
-        drift = max(drift, abs(means[1] - means[0]))
+        drifts[name] = abs(means[1] - means[0])
+    _, drift = edges.largest(drifts)
     return state, current, drift
 
 
