@@ -1,12 +1,28 @@
-xo: xo_core negative resistance at code 15 with the crystal's 4 pF load
+xo: xo_core negative resistance at code 15 with the whole circuit's pin loads
 vdd vdd 0 {vdd}
 xb vdd 0 nbias pbias bias
 xdut xtal_p xtal_n vdd vdd vdd vdd nbias vdd 0 xo_core
 
-* PIN LOAD
-* The crystal's 8 pF from each pin stays, its motional arm does not.
+* PIN LOADS
+* The blocks that hang on the pins in the whole circuit, with the crystal's 8 pF from each pin.
+* Its motional arm is left off. The filter behind the driver moves rneg_ohm by about 0.2 ohm, so
+* the driver sees only its output wires.
+xdetector xtal_p xtal_n trip over nbias pbias vdd 0 detector
+xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver
+xlimiter_ref xtal_p xref xref ref_clk vdd vdd 0 limiter
 cp xtal_p 0 8p
 cn xtal_n 0 8p
+
+* WIRING
+* the top cell's estimates for the pins and the driver outputs
+cwire_xtal_p xtal_p 0 20f
+cwire_xtal_n xtal_n 0 20f
+cwire_outp outp 0 10f
+cwire_outn outn 0 10f
+ctrip trip 0 5f
+cover over 0 5f
+cref ref_clk 0 5f
+
 iin xtal_n xtal_p dc 0 ac 1
 
 .control

@@ -1,18 +1,14 @@
-.subckt detector xtal_p xtal_n trip over nbias pbias vdd vss
+.subckt detector_reference vdd vss nbias pbias nref vgo vgi
+* vgo is the amplifier's output and vgi the mirrors' gates. The detector joins them, and the
+* loop bench opens the loop between them.
 
-* PIN COMMON MODE
-* 1 MOhm each from the pins, filtered, for the replica's gates
-xrc1 xtal_p cmd vss sky130_fd_pr__res_high_po w=0.35 l=1070
-xrc2 xtal_n cmd vss sky130_fd_pr__res_high_po w=0.35 l=1070
-xccm cmd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* THRESHOLD REFERENCE
+* BANDGAP CORE
 * A current-mode bandgap sets the threshold current, so the release level follows resistor
 * ratios, VBE and dVBE rather than vdd - VGS, which would drop it to about 0.55 V at ss_cold.
 * L=4 mirrors for matching, Q2 is 24 units for dVBE, R1 taps at two thirds feed the amplifier.
-xp1 ba vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 bb vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 nref vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 ba vgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 bb vgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3 nref vgi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1 vss vss ba sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_0 vss vss be2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_1 vss vss be2 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -45,27 +41,46 @@ xr1c bb tb vss sky130_fd_pr__res_high_po w=0.35 l=356.667
 xr1d tb vss vss sky130_fd_pr__res_high_po w=0.35 l=713.333
 
 * REFERENCE AMPLIFIER
-* Two stages with Miller compensation (0.45 pF). The second stage copies the load diode,
-* so the amplifier has no systematic offset.
+* Two stages with Miller compensation. The second stage copies the load diode, so the systematic
+* offset stays within a few millivolts. The taps and bb put poles at 3 to 10 MHz, so 1.8 pF holds
+* the crossover near 1 to 2 MHz, and about 23 kOhm in series turns the second stage's right
+* half-plane zero into a left half-plane one.
 xot ots pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoa od ta ots vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xob o1 tb ots vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xol1 od od vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xol2 o1 od vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2p vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2n vg o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcc o1 vg sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xo2p vgo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo2n vgo o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrz o1 cz vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcc cz vgo sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * START-UP
-* Equal trickle currents from pbias into both branches and the output cancel in the reference.
-xs1 ba pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs2 bb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs3 nref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* A copy of the reference current is compared with a small sink from the bias cell. While the copy
+* is the weaker, su stays low and a pbias-limited current is steered into ba, which drives the
+* amplifier towards more current. Equal trickle currents into both branches cannot do this,
+* because the dead loop stays balanced and the amplifier's offset holds it there.
+xsc su vgi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsk su nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsi1 si pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi2 ba su si vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE MIRROR
 * Self-cascoded (4x wider device below) so the sink ratio holds at the low pin common mode of ss_cold
 xnd nref nref ndx vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xndb ndx nref vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 ad=37.1 as=37.1 pd=257 ps=257
+.ends detector_reference
+
+.subckt detector xtal_p xtal_n trip over nbias pbias vdd vss
+
+* PIN COMMON MODE
+* 1 MOhm each from the pins, filtered, for the replica's gates
+xrc1 xtal_p cmd vss sky130_fd_pr__res_high_po w=0.35 l=1070
+xrc2 xtal_n cmd vss sky130_fd_pr__res_high_po w=0.35 l=1070
+xccm cmd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* THRESHOLD REFERENCE
+xreference vdd vss nbias pbias nref vg vg detector_reference
 
 * TRIP RECTIFIER
 * Body tied to source, so the layout needs an isolated p-well. Without it body effect
@@ -82,11 +97,12 @@ xkh2 rth2 nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2
 xkhs rt tripb rth vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OVER RECTIFIER
-* Same rectifier with a larger shift for the upper level of about 1.5 V
+* Same rectifier with a larger shift for the top of the amplitude window, about 1.15 V. It sits
+* 5% above trip times the widest step between neighbouring codes at ff_cold, plus 2.5% for spread.
 xro1 vdd xtal_p h2 h2 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xro2 vdd xtal_n h2 h2 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xch2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xro h2 ro vss sky130_fd_pr__res_high_po w=0.35 l=1100
+xro h2 ro vss sky130_fd_pr__res_high_po w=0.35 l=810
 xko ro nref kox vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xkob kox nref vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.6 as=18.6 pd=129 ps=129
 xkoh roh nref roh2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -4,6 +4,22 @@
 xbias vdd vss nbias pbias bias
 xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd vss xo_core
 xdetector xtal_p xtal_n trip over nbias pbias vdd vss detector
+* The reference limiter has no mate, so its weak inverter loads its own output.
+xlimiter_ref xtal_p xref xref ref_clk vdd vdd vss limiter
+
+* CLOCK PATH
+xclock xtal_p xtal_n en clk_out nbias pbias vdd vss eurythm_clock
+
+* WIRING
+* pins to core, detector, driver and reference limiter, about 200 um each
+cwire_xtal_p xtal_p vss 20f
+cwire_xtal_n xtal_n vss 20f
+* bias lines, about 200 um each
+cwire_nbias nbias vss 20f
+cwire_pbias pbias vss 20f
+.ends eurythm
+
+.subckt eurythm_clock xtal_p xtal_n en clk_out nbias pbias vdd vss
 
 * PHASES
 xdriver xtal_p xtal_n outp outn nbias pbias vdd vss driver
@@ -27,9 +43,6 @@ xlimiter12 p12 x12 x4 l12 en vdd vss limiter
 xlimiter13 p13 x13 x5 l13 en vdd vss limiter
 xlimiter14 p14 x14 x6 l14 en vdd vss limiter
 xlimiter15 p15 x15 x7 l15 en vdd vss limiter
-* The reference limiter has no mate, so its weak inverter loads its own output.
-xlimiter_ref xtal_p xref xref ref_clk vdd vdd vss limiter
-
 * COMBINER
 xcombiner l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vdd vss combiner
 
@@ -70,12 +83,6 @@ cwire_l14 l14 vss 8f
 cwire_l15 l15 vss 8f
 cwire_outp outp vss 10f
 cwire_outn outn vss 10f
-* pins to core, detector, driver and reference limiter, about 200 um each
-cwire_xtal_p xtal_p vss 20f
-cwire_xtal_n xtal_n vss 20f
 * en to sixteen limiters and the combiner, about 300 um
 cwire_en en vss 30f
-* bias lines, about 200 um each
-cwire_nbias nbias vss 20f
-cwire_pbias pbias vss 20f
-.ends eurythm
+.ends eurythm_clock

@@ -9,8 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges  # noqa: E402
-from scripts.rawfile import read_raw  # noqa: E402
+from scripts import edges, spectrum  # noqa: E402
+from scripts.detector_levels import detector_levels  # noqa: E402
+from scripts.rawfile import read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
 
 ESR = 8.4
@@ -22,8 +23,9 @@ PICK_WINDOW = 100e-9
 FIRST_LOAD = 4.4e-12      # pins' load across the crystal, first guess for the kick
 FREQUENCY = 49.9e6
 STEP_LIMIT = "200p"
-TAPS = [f"xdut.p{k}" for k in range(16)]
-GATES = [f"xdut.xlimiter{k}.g" for k in range(16)]
+TAPS = [f"xdut.xclock.p{k}" for k in range(16)]
+GATES = [f"xdut.xclock.xlimiter{k}.g" for k in range(16)]
+HIGH_START = 2 / FREQUENCY  # en high from the start: window after the gated stages' wake
 
 CRYSTAL = """
 * BENCH CRYSTAL
@@ -98,12 +100,6 @@ def large_signal(env, code, kick):
     return arm_resistance(time, differential, data["i(lmotional)"][keep])
 
 
-def unique_time(time):
-    """Strictly rising time and the mask that keeps it, dropping repeated points."""
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], keep
-
-
 def pick_code(env, target):
     """Lowest code whose core sustains the target amplitude, by bisection over 1..15."""
     kick = target * 2 * math.pi * FREQUENCY * FIRST_LOAD
@@ -125,8 +121,12 @@ def pick_code(env, target):
     return high, kick, best
 
 
-def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable=True):
-    edge = f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})" if enable else "0"
+def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="edge"):
+    edge = {
+        "edge": f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})",
+        "low": "0",
+        "high": f"{env.vdd}",
+    }[enable]
     return "\n".join([
         env.preamble(f"whole circuit at code {code}"),
         "vsupply vdd 0 {vdd}",
@@ -159,7 +159,7 @@ def settled_state(env, code, kick):
     """
     start = SETTLE_LENGTH - 3.5 / FREQUENCY
     env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
-                                 enable=False))
+                                 enable="low"))
     data = read_raw(env.folder / "settle.raw")
     time, keep = unique_time(data["time"])
     differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
@@ -190,32 +190,48 @@ def settled_state(env, code, kick):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--amplitude", type=float, default=TARGET_AMPLITUDE,
-                        help="crystal amplitude at the start, volts peak differential")
+    parser.add_argument("--over-ratio", type=float,
+                        help="start the crystal at this multiple of the detector's upper level,"
+                             " measured at the corner, with en high from the start")
     options = parser.parse_args()
 
     env = Environment()
-    code, kick, resistance = pick_code(env, options.amplitude)
+    amplitude = TARGET_AMPLITUDE
+    if options.over_ratio:
+        levels = detector_levels(env)
+        amplitude = options.over_ratio * levels["over"]
+        print(f"over level {levels['over']:.3f} V peak differential at {env.corner}")
+    code, kick, resistance = pick_code(env, amplitude)
     print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm"
-          f" at {options.amplitude:.2f} V peak differential")
+          f" at {amplitude:.3f} V peak differential")
 
     state, current, gate_drift = settled_state(env, code, kick)
     initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
 
     period = 1 / FREQUENCY
-    length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
     probes = ["v(clk_out)", "v(xtal_p)", "v(xtal_n)", "v(en)", "i(vsupply)"]
     probes += [f"v({name})" for name in TAPS]
+    if options.over_ratio:
+        length = HIGH_START + (edges.WINDOW_PERIODS + 1.2) * period
+        enable = "high"
+    else:
+        length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
+        enable = "edge"
     env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), "clock.raw",
-                                initial))
+                                initial, enable))
     data = read_raw(env.folder / "clock.raw")
     time, keep = unique_time(data["time"])
     trace = {name: values[keep] for name, values in data.items()}
     differential = trace["v(xtal_p)"] - trace["v(xtal_n)"]
 
-    result = edges.clock_figures(time, trace["v(clk_out)"], differential, trace["v(en)"],
-                                 -trace["i(vsupply)"], env.vdd)
-    low, high = (value * 1e-9 for value in result["window_ns"])
+    if options.over_ratio:
+        result = edges.running_figures(time, trace["v(clk_out)"], differential,
+                                       -trace["i(vsupply)"], env.vdd, HIGH_START)
+    else:
+        result = edges.clock_figures(time, trace["v(clk_out)"], differential, trace["v(en)"],
+                                     -trace["i(vsupply)"], env.vdd)
+    low, high = result["marks"][0], result["marks"][-1]
+    csr = spectrum.window_csr(result["rising"], result["falling"], result["marks"])
 
     reference = edges.reference_crossings(time, differential)
     common = edges.cycle_means(time, 0.5 * (trace["v(xtal_p)"] + trace["v(xtal_n)"]), reference)
@@ -228,10 +244,12 @@ def main():
         print(f"edges = {count}")
     for duty in result["duty_pct"]:
         print(f"duty_pct = {duty:.3f}")
-    print(f"idd_ma = {result['idd_ma']:.4f}")
-    print(f"settle_ns = {result['settle_ns']:.2f}")
-    print(f"early_edges = {result['early_edges']}")
+    print(f"csr_db = {csr:.3f}")
     print(f"runts = {result['runts']}")
+    print(f"idd_ma = {result['idd_ma']:.4f}")
+    if not options.over_ratio:
+        print(f"settle_ns = {result['settle_ns']:.2f}")
+        print(f"early_edges = {result['early_edges']}")
     print(f"code = {code}")
     print(f"amplitude_v = {swings[0]:.4f}")
     print(f"tap_min_mv = {1e3 * tap_amplitude:.2f}")

@@ -173,20 +173,40 @@ def clock_figures(time, clock, differential, enable_trace, supply_current, vdd):
     reference = reference_crossings(time, differential)
     period = float(np.median(np.diff(reference)))
 
-    marks = boundaries(reference, rising, enable + WINDOW_DELAY)
     settle = settle_time(rising, falling, enable, period)
     if settle is None:
         settle = float(time[-1] - enable)
+
+    result = running_figures(time, clock, differential, supply_current, vdd,
+                             enable + WINDOW_DELAY)
+    result.update({
+        "settle_ns": 1e9 * settle,
+        "early_edges": int(np.count_nonzero(rising < enable)),
+    })
+    return result
+
+
+def running_figures(time, clock, differential, supply_current, vdd, start):
+    """Edges, duty and current over the crystal periods from start on.
+
+    Also returns the output's edges and the period boundaries, for its spectrum.
+    """
+    time = np.asarray(time, dtype=float)
+    rising, falling = crossings(time, clock, 0.5 * vdd, 0.05 * vdd)
+    reference = reference_crossings(time, differential)
+    period = float(np.median(np.diff(reference)))
+    marks = boundaries(reference, rising, start)
 
     return {
         "edges": edges_per_period(rising, marks),
         "duty_pct": duties(rising, falling, marks[0], marks[-1]),
         "idd_ma": 1e3 * mean_between(time, supply_current, marks[0], marks[-1]),
-        "settle_ns": 1e9 * settle,
-        "early_edges": int(np.count_nonzero(rising < enable)),
         "runts": runts(time, clock, vdd, rising),
         "tref_ns": 1e9 * period,
         "window_ns": (1e9 * marks[0], 1e9 * marks[-1]),
+        "marks": marks,
+        "rising": rising,
+        "falling": falling,
     }
 
 

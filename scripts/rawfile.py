@@ -61,6 +61,12 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def unique_time(time):
+    """Strictly rising time and the mask that keeps it, dropping repeated points."""
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], keep
+
+
 def check_log(path):
     """Raise if an ngspice log shows an error or a failed operating point."""
     try:

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from scripts.clock_bench import arm_resistance, unique_time
+from scripts.clock_bench import arm_resistance
 from scripts.edges import MeasurementError
+from scripts.rawfile import unique_time
 
 PERIOD = 20.04e-9
 
