@@ -9,7 +9,7 @@ xdut xtal_p xtal_n vdd vdd vdd vdd nbias vdd 0 xo_core
 * the driver sees only its output wires.
 xdetector xtal_p xtal_n trip over nbias pbias vdd 0 detector
 xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver
-xlimiter_ref xtal_p xref xref ref_clk vdd vdd 0 limiter
+xlimiter_ref xtal_p ref_clk vdd 0 limiter_ref
 cp xtal_p 0 8p
 cn xtal_n 0 8p
 

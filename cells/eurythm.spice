@@ -5,7 +5,7 @@ xbias vdd vss nbias pbias bias
 xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd vss xo_core
 xdetector xtal_p xtal_n trip over nbias pbias vdd vss detector
 * The reference limiter has no mate, so its weak inverter loads its own output.
-xlimiter_ref xtal_p xref xref ref_clk vdd vdd vss limiter
+xlimiter_ref xtal_p ref_clk vdd vss limiter_ref
 
 * CLOCK PATH
 xclock xtal_p xtal_n en clk_out nbias pbias vdd vss eurythm_clock

@@ -6,42 +6,68 @@ xcc in g sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * FIRST STAGE
 * Low-threshold devices keep the self-biased inverter running at ss_cold, where standard ones starve.
-* The short channels buy transconductance for the current. This stage needs little gain.
 xn1 x g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 25 uA at trip, tt
 xp1 x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; 3x n for a mid-rail trip
 
 * SELF-BIAS
 * The short arm sits at x and loads it to mid, the ac ground, which holds the first stage near a gain
-* of 8 with its pole far above 50 MHz. Its delay then no longer depends on the input amplitude.
-xr1 x mid vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 50k, 1 fF at x
+* of 8.
+xr1 x mid vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 50k
 xr2 mid g vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400k, high-pass corner near 6 MHz
-xcm1 mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 1.6 pF in all, pole near 2 MHz with the 50k arm
+xcm1 mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 1.6 pF in all
 xcm2 mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cwire_mid mid vss 2f ; wire between the two capacitors, about 20 um
 
 * MATE COUPLING
-* The long source devices hold the weak inverter's transconductance under the first stage's output
-* conductance at every corner, so the mate pair sharpens the differential crossing without latching.
-xnw x xm nw vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; small gate on the mate
+* The weak back-to-back pair raises the differential gain between mates without latching them.
+xnw x xm nw vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd nw vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; degeneration
-xpw x xm pw vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; small gate on the mate
+xpw x xm pw vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd pw vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; degeneration
 
-* GATED SECOND STAGE
-* The switching pair copies the first stage, so its trip follows the bias point of x at every corner.
-xpe hp enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; wide, small drop
-xp2 y x hp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; as xp1
-xn2 y x hn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xn1
-xne hn en vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, small drop
-xnh y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds y low in sleep
+* COMPARATOR INPUTS
+* Own and mate first-stage outputs are ac-coupled and biased from one node, so the trip mismatch
+* between the two first stages drops out and only the differential crossing is compared.
+xca x ga sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb xm gb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xra mid ga vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrb mid gb vss sky130_fd_pr__res_high_po w=0.35 l=400
 
-* ENABLE
-xni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-xpi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum, 2x n
+* COMPARATOR
+* Complementary self-biased differential amplifier, rail to rail with equal pull-up and pull-down.
+* It runs in sleep too, because switching it with en kicks charge into ga and gb, which then take
+* about 40 ns (400k against about 100 fF) to return.
+xm1 b gb tn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 o ga tn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 b gb tp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm4 o ga tp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5 tn b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm6 tp b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38
+
+* BALANCING COMPARATOR
+* A copy with its inputs swapped gives ga and gb the same load. With one amplifier alone, ga sees the
+* swinging output through the gate-drain capacitance and gb does not, which skews rise against fall
+* by about 100 ps.
+xq1 b2 ga tn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq2 o2 gb tn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq3 b2 ga tp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xq4 o2 gb tp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xq5 tn2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xq6 tp2 b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xd1 yd o2 nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the gated stage
+xd2 nd en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd3 yd o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd4 yd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* GATED STAGE
+* NAND with en, so out stays low in sleep while the comparator keeps running.
+xn3 y o ny vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn3e ny en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp3 y o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp3e y en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT
-xn3 z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; light load on y
-xp3 z y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn4 out z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives about 10 fF of pass gates
-xp4 out z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* The n device is a little wider than a 1:2 ratio to centre the rise/fall skew over the corners.
+xn4 out y vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 ; about 10 fF of pass gates
+xp4 out y vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 .ends

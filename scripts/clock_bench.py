@@ -65,7 +65,7 @@ def oscillator_deck(env, code, kick):
         "xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd 0 xo_core",
         "xdetector xtal_p xtal_n trip over nbias pbias vdd 0 detector",
         "xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver",
-        "xlimiter_ref xtal_p xref xref ref_clk vdd vdd 0 limiter",
+        "xlimiter_ref xtal_p ref_clk vdd 0 limiter_ref",
         f".tran 50p {PICK_LENGTH} {PICK_LENGTH - PICK_WINDOW} {STEP_LIMIT}",
         ".control",
         "set filetype=ascii",
