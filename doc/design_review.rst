@@ -3,13 +3,15 @@ Design review
 
 The plan was reviewed twice before the blocks were designed. The first review (DR-1 to DR-12)
 worked concrete cases through the architecture by hand, and the plan was changed to fix them. A
-second reading of the plan and the specification (SR-1 to SR-3) found three more cases. Each line
+second reading of the plan and the specification (SR-1 to SR-3) found three more cases, and a
+review of the first landing (RV-1 to RV-12) found twelve. Each line
 below gives the failing case in short, its severity, the fix, and the test or run that covers it
 now. Where nothing covers it yet, the line says so, and the part is on the pending list
 (signoff/pending).
 
-Runs named here are ``signoff sim signoff/eurythm.toml BENCH --corner CORNER`` on the schematic,
-or ``signoff run signoff/eurythm.toml`` for every corner.
+Runs named here are ``signoff run signoff/eurythm.toml`` at every corner, with the polyphase core
+extracted from its layout and every other block from its schematic, unless a line names another
+run.
 
 First review
 ------------
@@ -27,16 +29,17 @@ First review
      - A 5 to 20 fF limiter load on unequal ladder tap impedances lags the mid taps by degrees.
      - high
      - Series resistors per tap, tuned with the limiters' real input load.
-     - polyphase bench (phase_err_deg, own row polyphase_phase) and the duty row. The series
-       resistors could not be tuned for the real load, so every output is now a divider with the
-       same source impedance. 0.38 to 0.44 degree at the limiter gates against 0.27, still
-       open, while the duty row is met at every corner.
+     - polyphase bench (phase_err_deg, own row polyphase_phase, an AC figure with sixteen real
+       limiters as load) and the duty row. The series resistors could not be tuned for the real
+       load, so every output is a divider with the same source impedance. 0.040 to 0.117 degree
+       at the limiter gates on the extracted core.
    * - DR-2
      - The amplitude chain leaves the weakest tap under the limiter floor.
      - high
      - Release at 0.80 V, code 15 at 1.0 V or more, followers with body tied to source, 60 mV floor.
-     - xo bench (rneg_ohm), detector bench (release_v), clock bench (tap_min_mv, own row
-       tap_amplitude). The steady amplitude per code needs the search bench, not built yet.
+     - xo bench (rneg_ohm), detector bench (release_v), amplitude bench (steady amplitude per
+       code), clock bench (tap_min_mv, own row tap_amplitude). The extracted core's wiring
+       brings the taps to 34.9 to 36.4 mV, so tap_amplitude is missed and on the pending list.
    * - DR-3
      - The Gm search judges a code before its amplitude settles.
      - high
@@ -81,7 +84,8 @@ First review
      - The spur budget spent all 24 dB on random error.
      - medium
      - Systematic lines below -36 dBc, random edge error 30 ps sigma at most.
-     - Not covered yet: the spur bench is not built.
+     - spur bench (locked row spur, 20 seeds: 17.9 to 23.7 dB, missed), clock bench
+       (systematic_spur, missed). Both are on the pending list.
    * - DR-11
      - 46 dB of image rejection overfills the polyphase share of the duty budget.
      - medium
@@ -90,8 +94,9 @@ First review
    * - DR-12
      - The CI time was underestimated.
      - medium
-     - Budget revised, spur run shortened to three settled periods.
-     - CI prints its own run time and the clock bench prints its CPU time.
+     - Budget revised. The spur run is asleep for 20 crystal periods and awake for two.
+     - .ci/run prints its wall and CPU time, and the clock and spur benches print theirs. The
+       sign-off run of the models configuration took 180 CPU minutes.
 
 Second review
 -------------
@@ -112,20 +117,18 @@ Second review
      - The settling run holds the whole circuit asleep (polyphase and limiters included) for 1 us,
        and the clock run starts from its state.
      - clock bench, own row limiter_settle (gate_drift_mv, the largest change of a limiter
-       gate's cycle mean over the last crystal period of the settling run). It reads 0.2 to
-       0.9 uV, well under 0.1 mV per bias time constant of about 80 ns. The spur and agree
-       benches are not built yet.
+       gate's cycle mean over the last crystal period of the settling run, 0.2 to 1.2 uV) and
+       spur bench (own row spur_settle, the same figure before its measured period, 9.4 to
+       11.2 uV over the 20 seeds). The agree bench is not built yet.
    * - SR-2
      - Tracking only steps up, so supply and temperature can double the amplitude after the
        search and clip the followers.
      - high
-     - The detector has an upper level (over, about 1.5 V peak differential, more than one code
-       step above trip). The search must step the code down when over stays asserted for a whole
-       wait.
-     - detector bench (over_v 1.46 to 1.54 V), clock_high bench (clock started at the upper
-       level, code 15, every corner). clock_high keeps 8 edges but its duty reads 45.9 to 86.7%,
-       so the case holds and stays open. The step-down rule waits for gm_search, which is not
-       built yet.
+     - The detector has an upper level over, set by the window rule of RV-9. The search must
+       step the code down when over stays asserted for a whole wait.
+     - detector bench (over_v 1.13 to 1.19 V), clock_high bench at 1.1 times over (edges_high
+       and duty_high met, 52.8 to 54.7%; systematic_spur_high missed). The step-down rule waits
+       for gm_search, which is not built yet.
    * - SR-3
      - A threshold made from vdd - VGS lets release fall to about 0.55 V at ss_cold, and no row
        checks it.
@@ -133,5 +136,117 @@ Second review
      - The detector threshold comes from a current-mode bandgap, so release holds at or above
        0.80 V over the corners.
      - detector bench (own row detector_release, release_v at least 0.80 V at every corner,
-       0.806 V at ss_cold). A lower measured level counting as a search failure waits for the
+       0.807 V at ss_cold). A lower measured level counting as a search failure waits for the
        search bench.
+
+Review of the first landing
+---------------------------
+
+The first cut of every block was read as netlists, and the waveforms of the clock benches were
+measured (RV-1 to RV-12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The gated stage's trip offset is divided only by the first stage's gain of about 8, so the
+       limiter's random edge error is about 110 ps against 22 ps.
+     - high
+     - Still open. A second self-biased gain stage gave 38 ps with up to 409 ps of rise and fall
+       skew, because a self-biased stage that clips holds the mean of its output rather than its
+       trip. The limiter now compares the ac-coupled first-stage outputs of the mates in a
+       self-biased differential amplifier, for 71 and 76 ps at 64 uA a limiter. The attempts are
+       in the failure notes.
+     - limiter bench, own rows limiter_rise_sigma and limiter_fall_sigma (20 seeds at tt, 71 and
+       76 ps against 114 and 120 for the first cut), and the spur row (spur bench, 20 seeds, 17.9
+       to 23.7 dB). All are on the pending list.
+   * - RV-2
+     - The clock bench's own edges give 23.8 dB of carrier-to-spur ratio at ss_cold, with the tap
+       pairs erring by up to 58 ps in a pattern that repeats twice per period.
+     - high
+     - Traced to the followers' third harmonic: at ss_cold the bias gives the sinks about 108 uA
+       against the filter's 110 uA peak input current, so the followers cut off. The sinks now
+       carry 24 bias units and the replica lifts the outputs. A filter that halves the input
+       current was tried and set aside (failure notes).
+     - clock bench figure csr_db, own row systematic_spur (36 dB at every corner). With the
+       first-cut limiter and the schematic filter, ss_cold went from 23.8 to 26.7 dB
+       (``signoff sim signoff/eurythm.toml clock --corner ss_cold --schematic``), and the tap
+       pairs' crossings from 58 to 32 ps peak to peak. The lines at 4 and 12 times the crystal
+       frequency then set it: the three tap amplitudes and a limiter delay that follows them. The
+       comparator limiter follows amplitude more (130 ps between 65 and 90 mV), so the sign-off
+       run reads 17.8 to 22.1 dB. Still open and on the pending list. Equal tap amplitudes, shown
+       within 2% on a second filter's schematic, are the fix in view.
+   * - RV-3
+     - At over (1.46 to 1.54 V) the followers' sinks run out at the slow corners, and the duty
+       reaches 86.7%.
+     - high
+     - over is set by the window rule from the measured steady amplitude per code, at 1.13 to
+       1.19 V. The sinks carry more current. clock_high starts at 1.1 times the over level that
+       the detector ramp reads at its corner, with en high.
+     - amplitude bench (own row amplitude_window, margin 1.08 to 1.15 against 1.05), clock_high
+       at ss_cold and ss_hot (edges_high and duty_high met, 52.8 to 54.7%; systematic_spur_high
+       missed), and the make target clock-high-fast at tt and ff_cold, not yet run.
+   * - RV-4
+     - At ff, 1.62 V, 105 C with low R and C, trip and over assert at 0.70 V and never release.
+     - high
+     - The bandgap sat in its dead state, held there by the balanced trickle currents. The start-up
+       now compares a copy of the reference current with a small sink and steers current into the
+       bandgap while the copy is weaker.
+     - detector bench, own row detector_release_crossing (ff_cold at 105 C and 1.62 V): release
+       0.887 V.
+   * - RV-5
+     - The bandgap's loop stability and start-up are not shown.
+     - medium
+     - The Miller capacitor is 1.8 pF with about 23 kOhm in series (27.6 to 16.1 degrees before).
+     - bandgap_loop bench (own row bandgap_phase_margin, 72 to 75 degrees) and bandgap_start bench
+       (own rows bandgap_start_ramp and bandgap_start_dead, at most 1.61 and 1.00 us against 10).
+   * - RV-6
+     - The xo bench leaves off the blocks and wires on the pins.
+     - medium
+     - The xo and xo_kick benches carry the detector, driver, reference limiter and wire loads.
+     - xo bench, locked row negative_resistance: 87 to 168 ohm.
+   * - RV-7
+     - The duty shares do not bound the systematic lines.
+     - high
+     - Lines are budgeted by the pattern of their edge errors.
+     - systematic_spur and systematic_spur_high.
+   * - RV-8
+     - A new limiter stage that sleeps would undo the wake fix.
+     - high
+     - Every self-biased stage runs in sleep, the comparator amplifiers included, and en gates
+       only a NAND and the output inverter.
+     - wake row at every corner (2.0 to 4.2 ns), limiter bench (own row limiter_wake, 1.9 to
+       3.5 ns against 30). The planted fault limiter_sleep_bias, which opens the first stage's
+       loop in sleep, is caught by limiter_wake.
+   * - RV-9
+     - A window rule written with the nominal trip level allows a limit cycle.
+     - medium
+     - over above the measured trip times the largest neighbouring-code amplitude ratio, with 5%
+       margin (code ratios 1.08 to 1.17).
+     - amplitude_window. The search-bench cases wait for gm_search and are on the pending list.
+   * - RV-10
+     - The CPU cap misses the 30-minute aim.
+     - medium
+     - clock_high runs in CI at the two slow corners only, en high from the start. The polyphase
+       bench is AC only, and the spur bench wakes for two periods only.
+     - .ci/run prints its wall and CPU time. The sign-off run of the models configuration took
+       27.5 minutes and 180 CPU minutes on 8 cores. The clock bench still takes 13.5 to 17 CPU
+       minutes a corner against 8, on the pending list.
+   * - RV-11
+     - en gates the output buffer regardless of the combined clock's phase, so an enable can
+       leave a runt.
+     - medium
+     - A latch passes en to the output gate only while the combined clock is low. en also blocks
+       the gate at once, so a disable can shorten the last pulse.
+     - clock bench, own row runts (0 at every corner).
+   * - RV-12
+     - A met row can read as unmeasured when it is far under its limit.
+     - low
+     - The clock, clock_high and spur benches list gate_drift_mv in as_printed.
+     - CI's own run.

@@ -25,6 +25,32 @@ Rectifier body effect
    With the rectifier and replica bodies on vss, body effect moved both levels by about 60 mV
    between corners. Their bodies are now tied to their sources (an isolated p-well in layout).
 
+Detector bandgap held in its dead state
+   At ff, 1.62 V and 105 C with low R and C, trip and over asserted at the ramp's 0.70 V and
+   never released (``signoff sim signoff/eurythm.toml detector --corner ff_cold --at temp=105
+   --at vdd=1.62``). The operating point had 79 nA in the reference mirror with both PNPs off,
+   and the equal trickle currents kept both branches balanced, so the amplifier's offset of a few
+   millivolts held the loop there. The start-up now compares a copy of the reference current with
+   a small sink from nbias and steers a pbias-limited current into the bandgap while the copy is
+   weaker. Release reads 0.887 V there now.
+
+Bandgap loop short of phase margin
+   With the 0.45 pF Miller capacitor the loop had 27.6, 23.5, 38.2 and 16.1 degrees of phase
+   margin at tt, ss_cold, ss_hot and ff_cold (bandgap_loop bench), because the resistor taps and
+   the branch node put poles at 3 to 10 MHz. With the new start-up the reference current at tt
+   swung between 0 and 4.8 uA and had not settled after 30 us. The capacitor is now 1.8 pF with
+   about 23 kOhm in series, for 72 to 75 degrees and a start-up within 1.6 us.
+
+Amplitude fit across the whole window
+   The first amplitude bench fitted Rneg to a power law of the amplitude from release to over,
+   and failed at tt because Rneg is negative at 1.5 V (-15.6 ohm at code 6), where the pins'
+   losses dominate. Each code's steady amplitude is now found by secant steps on Rneg = a/A + b
+   near the crossing, about two runs a code.
+
+Detector ramp without its operating point at ff_cold
+   With KLU, gmin and source stepping failed on the levels deck at ff_cold and ngspice fell back
+   to a transient operating point, which the log check refuses. The levels deck runs without KLU.
+
 Driver and polyphase filter
 ---------------------------
 
@@ -60,6 +86,53 @@ Push-pull followers
    Driving each follower's sink from the opposite pin raised the driver gain to 1.15, but doubled
    the supply current to 731 uA by square-law rectification, with the third harmonic at -26 dBc
    and 6.7 degrees of phase error. The change was reverted, and the gain stays at 0.85.
+
+Narrow resistor units missed the mismatch share
+   With 0.35 x 1.7 um units everywhere, 20 seeds at tt read 4.1 to 22.5 ps of random phase error
+   against 12 ps (``signoff sim signoff/eurythm.toml polyphase --samples 20``). The kit adds a
+   head mismatch of 7.6%/sqrt((W+0.525) x contacts) that does not shrink with length, so that
+   unit carries about 4% rather than 2.7%. Stage units are now 1.4 x 10.5 um and divider legs
+   0.6 x 2.91 um, which stay narrow because a leg's capacitance per ohm lags its tap. The same
+   run reads 2.7 to 9.3 ps on the extracted filter.
+
+Quadrature taps lagged by their own legs
+   Built from 12 and 29 units of 0.7 x 3.4 um, the quadrature taps lagged the 45 degree taps by
+   0.25 degree at tt from their distributed resistor capacitance. They now take 17 and 17 units.
+
+Layout with split legs, floating shields and unequal wiring
+   The first layout split each leg into halves across the array, joined by long lines, and the
+   extracted core bench read 5.1 to 6.2 degrees. Floating shields, unequal line lengths and
+   quadrature links side by side then gave 1.0 and 0.5 degree with 35 to 45 dB of image
+   rejection. Each output is now a local four-row block, the shields are tied to vss, every line
+   crosses all the buses, and the 22.5 and 67.5 degree outputs, which lagged by 0.12 to 0.15
+   degree on the extracted view, carry metal1 trim stubs.
+
+Extracted filter short of the limiter floor (open)
+   On the extracted filter the taps read 35.7 to 37.0 mV at the release level against 59.9 to
+   63.0 mV on the schematic (``signoff sim signoff/eurythm.toml polyphase``, every corner). About
+   90 fF on each stage node and 165 fF on each quadrature node come from the long shielded
+   buses. A second filter was tried: three equal stages of 7 units with 6, 4 and 3 capacitors,
+   every output at 0.707 of its quadrature nodes through legs to a common node, and a more
+   compact floorplan. It halved the filter's input current (71 against 126 uA at tt) and held
+   the taps within 2 to 5.5% of each other, but its extracted taps were still 33.7 to 36.0 mV,
+   and couplings from the stage nodes to the surrounding wiring brought its image rejection to
+   50.1 to 53.3 dB, its phase error to 0.26 to 0.32 degree and 4 of 20 mismatch seeds over 12 ps.
+   It was set aside for the first layout. Meeting the floor needs a floorplan with much shorter
+   quadrature and stage wiring.
+
+Third harmonic of the followers at the slow corners
+   The clock bench read a carrier-to-spur ratio of 23.8 dB at ss_cold (lines at 6 and 10 times
+   the crystal frequency), and the tap pairs' own differential crossings erred by up to 58 ps in a
+   pattern that repeats twice per period. The taps' image at the fundamental was 64 dB down, so
+   the filter was not the cause. Their third harmonic was: 1.3 mV against 74 mV, in the rotation
+   that moves pair k's crossing by sin(2 x k x 22.5 degrees). It came from the followers. At
+   ss_cold the bias cell gives about 6 uA, so each sink carried about 108 uA against the filter's
+   110 uA peak input current, and the follower cut off on the falling half (third harmonic
+   -36.6 dBc at the driver, -70 dBc at the pins). Read from the settling run of
+   ``signoff sim signoff/eurythm.toml clock --corner ss_cold`` (schematic). A scratch deck of
+   the driver and filter, outside the repository, reproduced it at ss_cold (57 ps peak to peak with 18 sink units,
+   16 ps with 30). The sinks now carry 24 units and the replica lifts the outputs so that the sinks
+   stay saturated at 1.1 times over.
 
 Limiter and combiner
 --------------------
@@ -98,11 +171,50 @@ Second stage tripping away from the first
    exact copy of the first.
 
 Limiter random edge error (open)
-   The lower first-stage gain divides the second stage's trip offset by only about 8. Ten
-   mismatch seeds of a scratch testbench at tt gave 110 ps sigma of limiter delay at 60 mV (34 ps
-   at 250 mV), against a budget of 22 ps. The earlier cell gave 60 ps on eight seeds and missed
-   too. A second ac-coupled, self-biased gain stage ahead of the gated stage is the likely fix.
-   The spur bench that will judge it is not built yet.
+   The lower first-stage gain divides the second stage's trip offset by only about 8. The limiter
+   bench reads 114 ps sigma on the rising edge and 120 ps on the falling edge at 60 mV, over 20
+   seeds at tt (``signoff sim signoff/eurythm.toml limiter --corner tt --samples 20``), against
+   a budget of 22 ps. The attempts so far, each over the same 20 seeds:
+
+   - A second ac-coupled, self-biased inverter ahead of the gated stage, the gated stage a copy
+     of it: 38 and 40 ps, but 123 to 409 ps of rise and fall skew over the corners. The second
+     stage clips at the rails, and a resistive self-bias then holds the mean of its output rather
+     than its trip, so its duty follows how far its trip sits from vdd/2 (17 to 104 mV over the
+     corners, about 4 ps per mV) and mates k and k+8 are no longer complements.
+   - The mate coupling moved to the second-stage outputs with a small en-gated comparator
+     between the mates: 43 and 42 ps, skew within 29 ps, but 62 uA a limiter.
+   - A linear second stage into a comparator ac-coupled from both mates: 16 to 66 ps on eight
+     seeds at 49 to 100 uA a limiter. The crossing moved only 6 to 10 ps rms, and the comparator's
+     offset set the rest (about 20 ps at 100 uA, 40 ps at 49 uA).
+
+   - The cell now in place: the first stage as before, then a complementary self-biased
+     differential amplifier between the ac-coupled first-stage outputs of the mates, a swapped
+     copy of it as a balancing load, and en gating only a NAND and the output inverter. 71 ps
+     rising and 76 ps falling over the 20 seeds at 63.8 uA a limiter, skew within 24 ps and wake
+     within 3.5 ns at every corner. Its rise and fall errors move in opposite directions across
+     seeds, so the amplifier's own offset sets them, and a larger amplifier loads the first stage
+     and slows the mates' crossing. Its delay also follows the input amplitude (130 ps between 65
+     and 90 mV at tt, against 66 ps for the first cut), which only equal tap amplitudes remove.
+
+   Ten seeds of a scratch bench had read 17 to 19 ps for the first of these, and the bench's
+   seeds 11 to 20 were worse, so only the 20 seeds count.
+
+Comparator structures for the limiter
+   Each of these was run at tt on the limiter bench while the cell above was found.
+
+   - A resistive-load preamplifier into a five-transistor comparator, tails switched by en, drew
+     160 uA a limiter in sleep through the floating mirror node, and its balance level sat 0.2 V
+     above the next stage's trip, for 420 to 1030 ps of skew.
+   - A single complementary self-biased comparator gave 40 and 46 ps on eight seeds at 41 uA, but
+     110 ps of systematic skew, because one input drives the swinging output through the
+     gate-drain capacitance and the other the quiet bias node. The swapped copy as a balancing
+     load fixed it.
+   - With the comparators' tails switched by en, wake took 35 to 43 ns, because the channel charge
+     kicked the ac-coupled inputs at enable. The comparators now run in sleep and en gates the NAND.
+   - Always-on series switches left in the tails starved the stack at ss_cold (-35 ps of skew).
+   - Averaging the two comparators by a latch added 2.2 to 3.4 ns of delay and gave 56 to 72 ps.
+     A fully differential amplifier with resistive common-mode feedback left -580 ps of skew at
+     77 uA, because its output centre sat far from the NAND's trip.
 
 Benches
 -------
@@ -116,6 +228,13 @@ Degree units in ngspice control scripts
    With set units=degrees, ngspice's cos and sin take degrees, and a rotation written in radians
    gave 172 degrees of phase error in the polyphase bench. The bench rotates by k times 22.5.
 
+Spur bench at a looser tolerance
+   At reltol 1e-3 the spur bench's transistor run took 167 s a seed against 307 s, but the
+   combiner path delays moved by about 70 ps. A run of 100 ns awake at 1e-5 as the reference put
+   1e-4 within 2.2 ps rms (6.9 ps at most) of it and 3e-4 within 9.3 ps (29.7 ps at most), so the
+   bench stays at 1e-4. Awake, each time point costs about 33 ms against 13 ms asleep, so the run
+   is now asleep for 20 crystal periods and awake for only two.
+
 Limiter gate drift that read zero
    The clock bench kept the last 2.2 crystal periods of the settling run, which held only two
    reference crossings. The gate drift loop needs three, so it never ran and the figure printed
@@ -123,7 +242,8 @@ Limiter gate drift that read zero
    any limiter gate is missing.
 
 Clock bench over its CPU budget
-   The clock bench takes 10 to 14 CPU minutes a corner against a budget of 8. Each Newton iteration
+   The clock bench takes 13.5 to 17 CPU minutes a corner against a budget of 8 in the sign-off
+   run (10 to 14 with the first-cut limiter). Each Newton iteration
    of the whole circuit costs about 6 ms, mostly device evaluation, and after enable every 400 MHz
    edge needs small steps. A larger step limit and another integration method did not help, and
    KLU saved about 14%. The settling run (1 us, about 3 minutes) cannot be shortened because the
