@@ -105,3 +105,45 @@ layout and the limiter cell of the comparator design.
 The filter and the limiter keep working at every crossing. The taps miss the limiter floor at
 the crossings as they do at the four corners, for the cause given in the failure notes
 (extracted filter short of the limiter floor).
+
+Limiters and combiner
+---------------------
+
+Run: ``signoff sim benches/crossings.toml limcomb --corner
+ff_hot_low,ss_cold_rc_low,ff_hot_rc_high``. The limcomb bench drives sixteen limiters and the
+combiner from ideal phases through 25 kOhm, the odd phases 1.083 times larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - Rising edges in each period
+     - 8
+     - 8
+     - 8
+   * - Duty, %
+     - 50.05 to 50.06
+     - 50.48 to 50.56
+     - 49.79 to 49.80
+   * - Wake, ns
+     - 0.40
+     - 3.57
+     - 3.14
+   * - Edges before enable
+     - 0
+     - 0
+     - 0
+   * - Spacing error of the limiter outputs, ps
+     - 18.0
+     - 36.5
+     - 22.0
+   * - Supply current of limiters and combiner, uA
+     - 1413
+     - 432
+     - 2409
+
+The spacing error comes from the limiter's delay following its input amplitude, the same cause as
+the systematic_spur row's miss.

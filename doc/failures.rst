@@ -235,6 +235,12 @@ Spur bench at a looser tolerance
    bench stays at 1e-4. Awake, each time point costs about 33 ms against 13 ms asleep, so the run
    is now asleep for 20 crystal periods and awake for only two.
 
+Clock benches timed out on a loaded machine
+   A clean-clone run of .ci/run with five more simulations sharing the 8 cores stopped every
+   clock run at its 20-minute time-out, so the clock rows read as not measured. The clock runs
+   take 13.5 to 17 CPU minutes each, which left no room. The clock benches now have 30 minutes
+   and the configuration sets patience to 2, which a 2-core machine needs as well.
+
 Limiter gate drift that read zero
    The clock bench kept the last 2.2 crystal periods of the settling run, which held only two
    reference crossings. The gate drift loop needs three, so it never ran and the figure printed

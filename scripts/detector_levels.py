@@ -3,7 +3,7 @@
 import numpy as np
 
 from scripts import edges
-from scripts.rawfile import read_raw
+from scripts.rawfile import read_raw, unique_time
 
 FREQUENCY = 49.9e6
 RAMP_LOW = 0.6            # volts peak differential
@@ -89,7 +89,7 @@ def detector_levels(env):
     """{"trip", "release", "over"} in volts peak differential at the corner of env."""
     env.run("levels", ramp_deck(env))
     data = read_raw(env.folder / "levels.raw")
-    keep = np.concatenate(([True], np.diff(data["time"]) > 0))
+    time, keep = unique_time(data["time"])
     top = ramp_points()[3][0]
-    return levels_from_trace(data["time"][keep], data["v(env)"][keep], data["v(trip)"][keep],
+    return levels_from_trace(time, data["v(env)"][keep], data["v(trip)"][keep],
                              data["v(over)"][keep], env.vdd, top)

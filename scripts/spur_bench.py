@@ -31,7 +31,7 @@ def spur_deck(env):
                       + [f"v({name})" for name in PHASES + GATES])
     # The pins' sources start at their zero crossing, so the operating point holds every
     # coupling node at its no-signal bias and only the limiters' self-bias has to settle.
-    # Awake, every time point costs about five times as much, so the run wakes for one
+    # Awake, a nanosecond costs about fifteen times as much as asleep, so the run wakes for one
     # period and measures the next.
     return "\n".join([
         env.preamble("clock path driven at the release amplitude"),

@@ -64,6 +64,7 @@ slow corners only. Sampled rows run 20 fixed mismatch seeds at tt.
 | Pin common-mode drift, mV (clock) | 1 at most | 0.11 | 0.85 | 0.18 | 0.08 | met |
 | Edges and duty at 1.1 times over, % (clock_high) | 8 and 45 to 55 | | 8, 53.3 to 54.7 | 8, 52.8 to 53.7 | | met |
 | Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 18.5 | 21.3 | | missed |
+| Edges, duty and carrier-to-spur ratio at 1.1 times over, outside CI (clock_high, `make clock-high-fast`) | 8, 45 to 55, 36 at least | 8, 51.9 to 53.1, 21.1 | | | 8, 51.2 to 52.1, 22.3 | csr missed |
 | Carrier-to-spur ratio, worst of 20 seeds, dB (spur, model) | 24 at least | 17.9 | | | | missed |
 | Limiter random edge error, rise and fall, ps (limiter, 20 seeds) | 22 at most | 71, 76 | | | | missed |
 | Limiter wake, ns (limiter) | 30 at most | 2.6 | 3.5 | 3.3 | 1.9 | met |
