@@ -29,23 +29,23 @@ cwire_outn outn 0 10f
 
 * LIMITERS
 * Each limiter runs at its own self-biased operating point, so the taps carry its real input
-* admittance. Mates are joined as in the top cell.
-xlimiter0 p0 x0 x8 l0 vlim vlim 0 limiter
-xlimiter1 p1 x1 x9 l1 vlim vlim 0 limiter
+* admittance. Mates are joined and the input dividers set as in the top cell.
+xlimiter0 p0 x0 x8 l0 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
+xlimiter1 p1 x1 x9 l1 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
 xlimiter2 p2 x2 x10 l2 vlim vlim 0 limiter
-xlimiter3 p3 x3 x11 l3 vlim vlim 0 limiter
-xlimiter4 p4 x4 x12 l4 vlim vlim 0 limiter
-xlimiter5 p5 x5 x13 l5 vlim vlim 0 limiter
+xlimiter3 p3 x3 x11 l3 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
+xlimiter4 p4 x4 x12 l4 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
+xlimiter5 p5 x5 x13 l5 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
 xlimiter6 p6 x6 x14 l6 vlim vlim 0 limiter
-xlimiter7 p7 x7 x15 l7 vlim vlim 0 limiter
-xlimiter8 p8 x8 x0 l8 vlim vlim 0 limiter
-xlimiter9 p9 x9 x1 l9 vlim vlim 0 limiter
+xlimiter7 p7 x7 x15 l7 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
+xlimiter8 p8 x8 x0 l8 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
+xlimiter9 p9 x9 x1 l9 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
 xlimiter10 p10 x10 x2 l10 vlim vlim 0 limiter
-xlimiter11 p11 x11 x3 l11 vlim vlim 0 limiter
-xlimiter12 p12 x12 x4 l12 vlim vlim 0 limiter
-xlimiter13 p13 x13 x5 l13 vlim vlim 0 limiter
+xlimiter11 p11 x11 x3 l11 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
+xlimiter12 p12 x12 x4 l12 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
+xlimiter13 p13 x13 x5 l13 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
 xlimiter14 p14 x14 x6 l14 vlim vlim 0 limiter
-xlimiter15 p15 x15 x7 l15 vlim vlim 0 limiter
+xlimiter15 p15 x15 x7 l15 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
 
 * wire from each tap to its limiter, and pass gates at each limiter output
 cwire_p0 p0 0 5f

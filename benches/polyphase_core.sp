@@ -10,7 +10,9 @@ rsn srcn inn 250
 xppf inp inn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 0 polyphase
 
 * LOAD
-* The limiter input as 11 fF in parallel with 285 kOhm, plus 5 fF of wire
+* A uniform stand-in for the limiters' input, 11 fF in parallel with 285 kOhm, plus 5 fF of wire.
+* The limiters' input dividers differ by tap class, and the polyphase bench of the whole
+* configuration carries them.
 cload0 p0 0 16f
 cload1 p1 0 16f
 cload2 p2 0 16f

@@ -1,8 +1,11 @@
-.subckt limiter in x xm out en vdd vss
+.subckt limiter in x xm out en vdd vss coupling=7.2 shunt=2.3 bias=194
 
-* INPUT COUPLING
-* 55 fF against about 12 fF at the gate keeps 0.82 of the swing and loads the tap with about 10 fF
-xcc in g sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* INPUT DIVIDER
+* The delay follows the gate amplitude, so every limiter divides its tap down to the gate amplitude of
+* the 45 degree taps, the smallest of the drawn filter. The defaults are that class, and eurythm_clock
+* sets the other three with the bias resistor scaled to hold the high-pass corner.
+xcc in g sky130_fd_pr__cap_mim_m3_1 w={coupling} l={coupling} ; 108 fF at the defaults, keeps 0.86 of the swing
+xcs g vss sky130_fd_pr__cap_mim_m3_1 w={shunt} l={shunt} ; 12 fF, so the smaller shunts of the other classes stay above the 2 um minimum
 
 * FIRST STAGE
 * Low-threshold devices keep the self-biased inverter running at ss_cold, where standard ones starve.
@@ -13,7 +16,7 @@ xp1 x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3
 * The short arm sits at x and loads it to mid, the ac ground, which holds the first stage near a gain
 * of 8.
 xr1 x mid vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 50k
-xr2 mid g vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400k, high-pass corner near 6 MHz
+xr2 mid g vss sky130_fd_pr__res_high_po w=0.35 l={bias} ; 194k at the defaults, high-pass corner near 6 MHz
 xcm1 mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 1.6 pF in all
 xcm2 mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cwire_mid mid vss 2f ; wire between the two capacitors, about 20 um

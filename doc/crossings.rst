@@ -5,7 +5,9 @@ Each block's shortest bench was run once outside CI where the specification's ra
 ff at 1.62 V and 105 C with low R and C (ff_hot_low), ss at 1.62 V and -40 C with low R and C
 (ss_cold_rc_low), and ff at 1.98 V and 105 C with high R and C (ff_hot_rc_high). The corners
 are in ``benches/crossings.toml``, which includes the sign-off configuration, and ``make
-crossings`` runs the benches there. Every figure below is from the schematic netlists.
+crossings`` runs the benches there. Every figure below is from the schematic netlists. The
+polyphase, limiter and limcomb figures were taken before the limiters' input dividers of RV-2
+went in and have not been run again since.
 
 Oscillator, detector and bandgap
 --------------------------------
