@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff corners layout layout-png clock-high-fast crossings
+.PHONY: sim test unit signoff corners layout layout-png clock-high-fast crossings plots flow
 
 sim:
 	signoff sim signoff/eurythm.toml clock --corner tt
@@ -30,6 +30,14 @@ layout-png: layout/polyphase.png
 
 layout/polyphase.png: build/layout/polyphase.gds layout/polyphase_png.py
 	$(PYTHON_EXE) layout/polyphase_png.py
+
+# datasheet curves from the last signoff run of signoff/eurythm.toml (needs matplotlib)
+plots:
+	$(PYTHON) scripts/datasheet_plots.py
+
+# gm_search through the stock OpenROAD flow, by hand, in build/flow
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -23,6 +23,7 @@ PICK_WINDOW = 100e-9
 FIRST_LOAD = 4.4e-12      # pins' load across the crystal, first guess for the kick
 FREQUENCY = 49.9e6
 STEP_LIMIT = "200p"
+SETTLE_STEP_LIMIT = "300p"  # asleep only the comparators switch, at the crystal frequency
 TAPS = [f"xdut.xclock.p{k}" for k in range(16)]
 GATES = [f"xdut.xclock.xlimiter{k}.g" for k in range(16)]
 HIGH_START = 2 / FREQUENCY  # en high from the start: window after the gated stages' wake
@@ -50,6 +51,22 @@ rgm0 gm0_drive gm0 1k
 """
 
 
+# The blocks on the crystal pins, without the clock path behind the driver.
+OSCILLATOR_GROUP = """xbias vdd 0 nbias pbias bias
+xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd 0 xo_core
+xdetector xtal_p xtal_n trip over nbias pbias vdd 0 detector
+xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver
+xlimiter_ref xtal_p ref_clk vdd 0 limiter_ref"""
+
+# The top cell behind its enable's source resistance, with the loads on its outputs.
+TOP_CELL = """renable enable_drive en 1k
+xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 eurythm
+cclock clk_out 0 50f
+ctrip trip 0 5f
+cover over 0 5f
+cref ref_clk 0 5f"""
+
+
 def code_sources(code, vdd):
     return CODE_PINS.format(**{f"vgm{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
 
@@ -61,11 +78,7 @@ def oscillator_deck(env, code, kick):
         "vsupply vdd 0 {vdd}",
         CRYSTAL.format(kick=kick),
         code_sources(code, env.vdd),
-        "xbias vdd 0 nbias pbias bias",
-        "xcore xtal_p xtal_n gm3 gm2 gm1 gm0 nbias vdd 0 xo_core",
-        "xdetector xtal_p xtal_n trip over nbias pbias vdd 0 detector",
-        "xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver",
-        "xlimiter_ref xtal_p ref_clk vdd 0 limiter_ref",
+        OSCILLATOR_GROUP,
         f".tran 50p {PICK_LENGTH} {PICK_LENGTH - PICK_WINDOW} {STEP_LIMIT}",
         ".control",
         "set filetype=ascii",
@@ -121,7 +134,8 @@ def pick_code(env, target):
     return high, kick, best
 
 
-def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="edge"):
+def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="edge",
+               step=STEP_LIMIT):
     edge = {
         "edge": f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})",
         "low": "0",
@@ -133,14 +147,9 @@ def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="e
         CRYSTAL.format(kick=kick),
         code_sources(code, env.vdd),
         f"venable enable_drive 0 {edge}",
-        "renable enable_drive en 1k",
-        "xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 eurythm",
-        "cclock clk_out 0 50f",
-        "ctrip trip 0 5f",
-        "cover over 0 5f",
-        "cref ref_clk 0 5f",
+        TOP_CELL,
         initial,
-        f".tran 50p {length} {start} {STEP_LIMIT}",
+        f".tran 50p {length} {start} {step}",
         ".control",
         "set filetype=ascii",
         "run",
@@ -159,7 +168,7 @@ def settled_state(env, code, kick):
     """
     start = SETTLE_LENGTH - 3.5 / FREQUENCY
     env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
-                                 enable="low"))
+                                 enable="low", step=SETTLE_STEP_LIMIT))
     data = read_raw(env.folder / "settle.raw")
     time, keep = unique_time(data["time"])
     differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
@@ -180,11 +189,8 @@ def settled_state(env, code, kick):
         raise edges.MeasurementError(f"the settling run lacks the limiter gates {missing}")
     if len(reference) < 3:
         raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
-    drifts = {}
-    for name in GATES:
-        means = edges.cycle_means(time, data[f"v({name})"][keep], reference[-3:])
-        drifts[name] = abs(means[1] - means[0])
-    _, drift = edges.largest(drifts)
+    _, drift = edges.last_drift(time, {name: data[f"v({name})"][keep] for name in GATES},
+                                reference)
     return state, current, drift
 
 

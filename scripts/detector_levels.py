@@ -56,7 +56,7 @@ def ramp_deck(env):
 
 
 def levels_from_trace(time, amplitude, trip, over, vdd, top):
-    """Amplitude at trip's first rise, trip's fall after the top, and over's first rise.
+    """Amplitudes at the first rise of trip and over, and at their falls after the top.
 
     Both outputs must be low while the ramp sits at its lowest amplitude, and
     over must fall again on the way down, so a stuck detector does not read as
@@ -82,11 +82,12 @@ def levels_from_trace(time, amplitude, trip, over, vdd, top):
             raise edges.MeasurementError(f"{name} never releases on the way down")
         found[name] = (float(np.interp(rising[0], time, amplitude)),
                        float(np.interp(falling[0], time, amplitude)))
-    return {"trip": found["trip"][0], "release": found["trip"][1], "over": found["over"][0]}
+    return {"trip": found["trip"][0], "release": found["trip"][1], "over": found["over"][0],
+            "over_release": found["over"][1]}
 
 
 def detector_levels(env):
-    """{"trip", "release", "over"} in volts peak differential at the corner of env."""
+    """{"trip", "release", "over", "over_release"} in volts peak differential at env's corner."""
     env.run("levels", ramp_deck(env))
     data = read_raw(env.folder / "levels.raw")
     time, keep = unique_time(data["time"])

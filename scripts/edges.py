@@ -158,6 +158,20 @@ def cycle_means(time, value, reference):
             for low, high in zip(reference[:-1], reference[1:])]
 
 
+def last_drift(time, traces, reference):
+    """Largest change of a trace's cycle mean over the last two whole crystal periods.
+
+    traces maps names to arrays on time; returns (name, change).
+    """
+    if len(reference) < 3:
+        raise MeasurementError("fewer than two whole crystal periods to compare")
+    drifts = {}
+    for name, values in traces.items():
+        means = cycle_means(time, values, reference[-3:])
+        drifts[name] = abs(means[1] - means[0])
+    return largest(drifts)
+
+
 def clock_figures(time, clock, differential, enable_trace, supply_current, vdd):
     """All clock bench figures from the traces of one whole-circuit run.
 

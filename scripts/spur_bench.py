@@ -17,24 +17,18 @@ PERIOD = 1 / FREQUENCY
 AMPLITUDE = 0.80          # detector release level, peak differential
 PIN_COMMON = 1.0
 SETTLE = 20 * PERIOD      # asleep, limiters' self-bias settling
-AWAKE = PERIOD            # enable to the measured period
+AWAKE = PERIOD / 2        # enable to the measured period, past the limiters' wake
 STEP_LIMIT = "100p"
+SETTLE_STEP_LIMIT = "300p"
 PHASES = [f"xclock.l{k}" for k in range(16)]
 GATES = [f"xclock.xlimiter{k}.g" for k in range(16)]
+DRIVEN = {"vdd", "source_p", "source_n", "enable_drive"}  # set by sources, never by .ic
 MODEL = Path(__file__).resolve().parent.parent / "model" / "eurythm_model.sv"
 
 
-def spur_deck(env):
-    enable_at = SETTLE
-    stop = SETTLE + AWAKE + 1.2 * PERIOD
-    probes = " ".join(["v(xtal_p)", "v(xtal_n)", "v(en)", "v(clk_out)"]
-                      + [f"v({name})" for name in PHASES + GATES])
-    # The pins' sources start at their zero crossing, so the operating point holds every
-    # coupling node at its no-signal bias and only the limiters' self-bias has to settle.
-    # Awake, a nanosecond costs about fifteen times as much as asleep, so the run wakes for one
-    # period and measures the next.
+def clock_path(env, title, enable, initial=""):
     return "\n".join([
-        env.preamble("clock path driven at the release amplitude"),
+        env.preamble(title),
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias bias",
         "",
@@ -48,11 +42,72 @@ def spur_deck(env):
         "cwire_p xtal_p 0 20f",
         "cwire_n xtal_n 0 20f",
         "",
-        f"venable enable_drive 0 pwl(0 0 {enable_at} 0 {enable_at + 100e-12} {env.vdd})",
+        f"venable enable_drive 0 {enable}",
         "renable enable_drive en 1k",
         "xclock xtal_p xtal_n en clk_out nbias pbias vdd 0 eurythm_clock",
         "cclock clk_out 0 50f",
-        f".tran 50p {stop} {SETTLE - 3.5 * PERIOD} {STEP_LIMIT}",
+        initial,
+    ])
+
+
+def settle_deck(env):
+    # The pins' sources start at their zero crossing, so the operating point holds every
+    # coupling node at its no-signal bias and only the limiters' self-bias has to settle.
+    # Asleep only the comparators switch, at the crystal frequency, so the steps can be longer.
+    # Longer limits than 300 ps gain nothing, because about 30% of their steps are rejected.
+    return "\n".join([
+        clock_path(env, "clock path asleep at the release amplitude", "0"),
+        f".tran 50p {SETTLE} {SETTLE - 3.5 * PERIOD} {SETTLE_STEP_LIMIT}",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        "write spur_settle.raw all",
+        ".endc",
+        ".end",
+    ])
+
+
+def settled_state(data):
+    """Node voltages at the end of the settling run, and the limiter gates' drift.
+
+    The drift is the change of each gate's cycle mean over the last two whole
+    crystal periods of the run.
+    """
+    time, keep = unique_time(data["time"])
+    if abs(time[-1] - SETTLE) > 1e-12:
+        raise edges.MeasurementError(
+            f"the settling run ends at {time[-1]:.6e} s, not at {SETTLE:.6e} s")
+    missing = [name for name in GATES + ["xtal_p", "xtal_n"] if f"v({name})" not in data]
+    if missing:
+        raise edges.MeasurementError(f"the settling run lacks {missing}")
+
+    reference = edges.reference_crossings(time, (data["v(xtal_p)"] - data["v(xtal_n)"])[keep])
+    if reference.size < 3:
+        raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
+    _, drift = edges.last_drift(time, {name: data[f"v({name})"][keep] for name in GATES},
+                                reference)
+
+    state = {}
+    for name, values in data.items():
+        if not name.startswith("v(") or "#" in name or name[2:-1] in DRIVEN:
+            continue
+        state[name[2:-1]] = float(values[-1])
+    return state, drift
+
+
+def awake_deck(env, state):
+    # The run starts from the settling run's last point, a zero crossing of the pins' sources,
+    # and en rises there. Awake, the 400 MHz edges need short steps, so the run wakes for half a
+    # period (the limiters settle within 4 ns) and measures the next whole one. The window starts
+    # at most 3/32 of a period after AWAKE, which leaves 0.6 ns to spare at the stop.
+    stop = AWAKE + 1.125 * PERIOD
+    probes = " ".join(["v(xtal_p)", "v(xtal_n)", "v(en)", "v(clk_out)"]
+                      + [f"v({name})" for name in PHASES])
+    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
+    return "\n".join([
+        clock_path(env, "clock path waking at the release amplitude",
+                   f"pwl(0 0 100p {env.vdd})", initial),
+        f".tran 50p {stop} 0 {STEP_LIMIT}",
         ".control",
         "set filetype=ascii",
         "run",
@@ -63,17 +118,21 @@ def spur_deck(env):
 
 
 def phase_edges(time, traces, vdd, start):
-    """Rising and falling crossings of each limiter output in [start, start + PERIOD)."""
+    """Rising and falling crossings of each limiter output, after start modulo the period."""
+    # A limiter edge leads its output edge by a path delay, close to PERIOD / 32, so one of
+    # them falls within picoseconds of start. The edges are taken from half an edge spacing
+    # earlier to avoid cutting it.
+    low = start - PERIOD / 64
     rise, fall = [], []
     for name in PHASES:
         up, down = edges.crossings(time, traces[name], 0.5 * vdd, 0.05 * vdd)
-        up = up[(up >= start) & (up < start + PERIOD)]
-        down = down[(down >= start) & (down < start + PERIOD)]
+        up = up[(up >= low) & (up < low + PERIOD)]
+        down = down[(down >= low) & (down < low + PERIOD)]
         if up.size != 1 or down.size != 1:
             raise edges.MeasurementError(
                 f"{name} has {up.size} rising and {down.size} falling edges in the period")
-        rise.append(up[0] - start)
-        fall.append(down[0] - start)
+        rise.append((up[0] - start) % PERIOD)
+        fall.append((down[0] - start) % PERIOD)
     return np.array(rise), np.array(fall)
 
 
@@ -114,8 +173,8 @@ def run_model(folder, rise, fall, delays, periods=3):
     lines += [f"{r:.9e} {f:.9e} {d:.9e}" for r, f, d in zip(rise, fall, delays)]
     timing.write_text("\n".join(lines) + "\n")
     binary = folder / "model.vvp"
-    for command in (["iverilog", "-g2012", f"-Peurythm_model.PERIODS={periods}",
-                     "-o", str(binary), str(MODEL)],
+    for command in (["iverilog", "-g2012", "-s", "eurythm_model",
+                     f"-Peurythm_model.PERIODS={periods}", "-o", str(binary), str(MODEL)],
                     ["vvp", "-n", str(binary)]):
         result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True)
@@ -160,18 +219,23 @@ def window_start(rising, start):
     return later[0] - PERIOD / 32
 
 
-def measure(folder, vdd):
-    """Figures of one spur run from its raw file in folder."""
+def measure(folder, vdd, drift):
+    """Figures of one spur run from its awake raw file in folder.
+
+    drift is the settling run's largest gate drift, in volts.
+    """
+
     data = read_raw(folder / "spur.raw")
     time, keep = unique_time(data["time"])
     traces = {name[2:-1]: values[keep] for name, values in data.items() if name.startswith("v(")}
-    missing = [name for name in PHASES + GATES + ["clk_out"] if name not in traces]
+    missing = [name for name in PHASES + ["clk_out"] if name not in traces]
     if missing:
         raise edges.MeasurementError(f"the run lacks {missing}")
 
-    measured = SETTLE + AWAKE
     out_rise, out_fall = edges.crossings(time, traces["clk_out"], 0.5 * vdd, 0.05 * vdd)
-    start = window_start(out_rise, measured)
+    start = window_start(out_rise, AWAKE)
+    if start + PERIOD > time[-1]:
+        raise edges.MeasurementError("the run ends inside the measured window")
     transistor = spectrum.lines(out_rise, out_fall, start, PERIOD)
 
     rise, fall = phase_edges(time, traces, vdd, start)
@@ -182,30 +246,27 @@ def measure(folder, vdd):
     model_rise, model_fall = run_model(folder, rise, fall, delays)
     csr, worst = spectrum.carrier_to_spur(spectrum.lines(model_rise, model_fall, PERIOD, PERIOD))
 
-    # self-bias drift over the last period asleep, as the clock bench's settling run reads it
-    reference = edges.reference_crossings(time, traces["xtal_p"] - traces["xtal_n"])
-    reference = reference[reference < SETTLE]
-    if reference.size < 3:
-        raise edges.MeasurementError("fewer than two crystal periods before the wake")
-    drift = {}
-    for name in GATES:
-        means = edges.cycle_means(time, traces[name], reference[-3:])
-        drift[name] = abs(means[1] - means[0])
-
     return {
         "csr_db": csr,
         "worst": worst,
         "edge_rms_ps": 1e12 * edge_rms(model_rise, model_fall, window_start(model_rise, PERIOD)),
-        "gate_drift_mv": 1e3 * edges.largest(drift)[1],
+        "gate_drift_mv": 1e3 * drift,
         "csr_transistor_db": spectrum.carrier_to_spur(transistor)[0],
         "delays_ps": (1e12 * delays.min(), 1e12 * delays.max()),
     }
 
 
+def short_run(env):
+    """Settling and awake runs of the clock path, and their figures."""
+    env.run("spur_settle", settle_deck(env))
+    state, drift = settled_state(read_raw(env.folder / "spur_settle.raw"))
+    env.run("spur", awake_deck(env, state))
+    return measure(env.folder, env.vdd, drift)
+
+
 def main():
     env = Environment()
-    env.run("spur", spur_deck(env))
-    result = measure(env.folder, env.vdd)
+    result = short_run(env)
 
     print(f"csr_db = {result['csr_db']:.3f}")
     print(f"edge_rms_ps = {result['edge_rms_ps']:.3f}")

@@ -30,6 +30,7 @@ def test_known_levels():
     assert levels["trip"] == pytest.approx(0.92, abs=2e-3)
     assert levels["release"] == pytest.approx(0.84, abs=2e-3)
     assert levels["over"] == pytest.approx(1.25, abs=2e-3)
+    assert levels["over_release"] == pytest.approx(1.21, abs=2e-3)
 
 
 def test_outputs_are_not_swapped():

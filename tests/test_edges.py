@@ -164,3 +164,20 @@ def test_amplitude_of_known_sine():
     time = np.arange(0, 100e-9, 10e-12)
     value = 0.9 + 0.07 * np.sin(2 * np.pi * time / TREF)
     assert edges.amplitude(time, value, 20e-9, 80e-9) == pytest.approx(0.07, rel=1e-3)
+
+
+def test_last_drift_known_slope_and_largest_either_order():
+    period = 20e-9
+    time = np.linspace(0, 4 * period, 4001)
+    reference = np.arange(5) * period
+    rising = {"a": 1e3 * time, "b": -3e3 * time}
+    # a ramp moves its cycle mean by slope times one period
+    assert edges.last_drift(time, rising, reference) == ("b", pytest.approx(3e3 * period))
+    swapped = {"b": rising["a"], "a": rising["b"]}
+    assert edges.last_drift(time, swapped, reference) == ("a", pytest.approx(3e3 * period))
+
+
+def test_last_drift_needs_two_whole_periods():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(edges.MeasurementError):
+        edges.last_drift(time, {"a": time}, np.array([0.0, 20e-9]))

@@ -6,10 +6,32 @@ import pytest
 
 from scripts import spectrum, spur_bench
 from scripts.edges import MeasurementError
-from scripts.rawfile import SpiceOutputError
+from scripts.rawfile import SpiceOutputError, read_raw
 
 PERIOD = spur_bench.PERIOD
+SETTLE = spur_bench.SETTLE
 SLOT = PERIOD / 16
+
+
+class Bench:
+    vdd = 1.8
+
+    def preamble(self, title):
+        return title + "\n"
+
+
+def settling_run(periods=3.5, end=SETTLE, slopes=None):
+    """Traces of a settling run: pins at the release amplitude, gates on ramps of given slope."""
+    time = np.linspace(end - periods * PERIOD, end, int(periods * 400) + 1)
+    swing = 0.4 * np.sin(2 * np.pi * time / PERIOD)
+    slopes = np.arange(16) * 1e-6 / PERIOD if slopes is None else slopes
+    data = {"time": time, "v(xtal_p)": 1.0 + swing, "v(xtal_n)": 1.0 - swing,
+            "v(source_p)": 1.0 + swing, "v(vdd)": np.full(time.size, 1.8),
+            "v(m.xclock.xlimiter0.xn1.msky130_fd_pr__nfet_01v8_lvt#body)": np.zeros(time.size),
+            "i(vsupply)": np.full(time.size, -2e-3)}
+    for name, slope in zip(spur_bench.GATES, slopes):
+        data[f"v({name})"] = 0.9 + slope * (time - end)
+    return data
 
 
 def phases(shift=lambda index: 0.0, offset=0.3e-9):
@@ -102,3 +124,101 @@ def test_garbled_model_output_fails(tmp_path):
         spur_bench.read_model_edges(path)
     with pytest.raises(SpiceOutputError):
         spur_bench.read_model_edges(tmp_path / "missing.txt")
+
+
+def test_settled_state_known_drift_and_state():
+    state, drift = spur_bench.settled_state(settling_run())
+    # a ramp moves its cycle mean by slope times one period
+    assert drift == pytest.approx(15e-6, rel=1e-6)
+    assert state["xclock.xlimiter15.g"] == pytest.approx(0.9, abs=1e-12)
+    assert state["xtal_p"] == pytest.approx(1.0, abs=1e-9)
+    assert "vdd" not in state and "source_p" not in state
+    assert not any("#" in name for name in state)
+
+
+def test_settled_state_picks_the_largest_drift_either_sign():
+    slopes = np.full(16, 2e-6 / PERIOD)
+    slopes[3], slopes[12] = -7e-6 / PERIOD, 4e-6 / PERIOD
+    _, drift = spur_bench.settled_state(settling_run(slopes=slopes))
+    assert drift == pytest.approx(7e-6, rel=1e-6)
+    slopes[3], slopes[12] = 4e-6 / PERIOD, -7e-6 / PERIOD
+    _, drift = spur_bench.settled_state(settling_run(slopes=slopes))
+    assert drift == pytest.approx(7e-6, rel=1e-6)
+
+
+def test_settled_state_refuses_a_short_or_incomplete_run():
+    with pytest.raises(MeasurementError):
+        spur_bench.settled_state(settling_run(end=SETTLE - PERIOD / 4))
+    with pytest.raises(MeasurementError):
+        spur_bench.settled_state(settling_run(periods=1.5))
+    data = settling_run()
+    del data["v(xclock.xlimiter7.g)"]
+    with pytest.raises(MeasurementError):
+        spur_bench.settled_state(data)
+
+
+def test_awake_deck_starts_from_the_settled_state():
+    deck = spur_bench.awake_deck(Bench(), {"xclock.xlimiter0.g": 0.912345678, "en": 0.0})
+    assert ".ic v(xclock.xlimiter0.g)=0.912345678" in deck
+    assert ".ic v(en)=0" in deck
+    assert "pwl(0 0 100p 1.8)" in deck
+    assert f"sin({spur_bench.PIN_COMMON} {spur_bench.AMPLITUDE / 2} " in deck
+    stop = float(deck.split(".tran 50p ")[1].split()[0])
+    assert stop == pytest.approx(spur_bench.AWAKE + 1.125 * PERIOD, rel=1e-9)
+    assert f".tran 50p {stop!r} 0 {spur_bench.STEP_LIMIT}" in deck
+
+
+def test_settle_deck_stops_at_the_wake():
+    deck = spur_bench.settle_deck(Bench())
+    assert f".tran 50p {SETTLE!r} " in deck
+    assert "venable enable_drive 0 0" in deck
+    assert ".ic" not in deck
+
+
+def test_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(SpiceOutputError):
+        spur_bench.measure(tmp_path, 1.8, 1e-5)
+    (tmp_path / "spur_settle.raw").write_text("Title: clock path asleep\nNo. Points: 3\n")
+    with pytest.raises(SpiceOutputError):
+        spur_bench.settled_state(read_raw(tmp_path / "spur_settle.raw"))
+
+
+def limiter_traces(rise, spans=None, periods=3, vdd=1.8):
+    """Limiter outputs with 20 ps ramps, l[k] rising at rise[k] and every spans[k] after."""
+    time = np.arange(0.0, periods * PERIOD, 0.5e-12)
+    spans = np.full(16, PERIOD) if spans is None else spans
+    traces = {}
+    for name, first, span in zip(spur_bench.PHASES, rise, spans):
+        corners, levels = [0.0], [0.0]
+        for index in range(-1, periods + 1):
+            up = first + index * span
+            for middle, before, after in ((up, 0.0, vdd), (up + span / 2, vdd, 0.0)):
+                corners += [middle - 10e-12, middle + 10e-12]
+                levels += [before, after]
+        order = np.argsort(corners)
+        traces[name] = np.interp(time, np.array(corners)[order], np.array(levels)[order])
+    return time, traces
+
+
+def test_phase_edges_near_the_window_start():
+    # l6 still slowing after the wake: it rises just before start and next just after a period
+    start = PERIOD + 0.2e-9
+    rise = np.array([start + 0.1e-9 + index * SLOT for index in range(16)])
+    rise[6] = start - 0.4e-12
+    rise[3] = start + 0.4e-12
+    spans = np.full(16, PERIOD)
+    spans[6] += 1e-12
+    time, traces = limiter_traces(rise, spans)
+    found_rise, found_fall = spur_bench.phase_edges(time, traces, 1.8, start)
+    assert found_rise[6] == pytest.approx(PERIOD - 0.4e-12, abs=0.05e-12)
+    assert found_rise[3] == pytest.approx(0.4e-12, abs=0.05e-12)
+    assert found_fall[6] == pytest.approx(PERIOD / 2 + 0.1e-12, abs=0.05e-12)
+    assert found_rise[9] == pytest.approx(0.1e-9 + 9 * SLOT, abs=0.05e-12)
+
+
+def test_phase_edges_missing_edge_fails():
+    start = PERIOD + 0.2e-9
+    time, traces = limiter_traces([start + index * SLOT for index in range(16)])
+    traces["xclock.l11"] = np.full(time.size, 1.8)
+    with pytest.raises(MeasurementError):
+        spur_bench.phase_edges(time, traces, 1.8, start)
