@@ -37,20 +37,24 @@ First review
      - The amplitude chain leaves the weakest tap under the limiter floor.
      - high
      - Release at 0.80 V, code 15 at 1.0 V or more, followers with body tied to source, 60 mV floor.
-     - xo bench (rneg_ohm), detector bench (release_v), amplitude bench (steady amplitude per
+     - xo bench (rneg_ohm), search bench (release_v and steady amplitude per
        code), clock bench (tap_min_mv, own row tap_amplitude). The extracted core's wiring
-       brings the taps to 34.9 to 36.4 mV, so tap_amplitude is missed and on the pending list.
+       and the limiters' input dividers bring the taps to 32.7 to 34.7 mV, so tap_amplitude is
+       missed and on the pending list.
    * - DR-3
      - The Gm search judges a code before its amplitude settles.
      - high
      - 2^16 cycles a step, re-armed detector, release level as floor, time-out with weak.
-     - Not covered yet: gm_search and the search bench are not built.
+     - search bench (locked row search, 0 failures at every corner) with the cases of a normal
+       search, a kept code settling inside the hysteresis band and a code 15 that never trips.
+       gm_search re-arms a flag of its own at each search step, because the detector has no
+       re-arm input, and a release at any time in the wait rejects the code.
    * - DR-4
      - DC steps at the limiter inputs on enable stretch the wake time past 100 ns.
      - high
      - Driver and limiter first stages run in sleep. en gates only second stages and combiner.
-     - wake row (clock.settle_ns) at every corner. The agree bench's settle_ns at mismatch seeds
-       is not built yet.
+     - wake row (clock.settle_ns) at every corner, and the agree bench's settle_ns at its two
+       mismatch seeds (2.26 and 2.21 ns).
    * - DR-5
      - Whole-circuit runs that start from the operating point measure a common-mode transient.
      - medium
@@ -65,13 +69,14 @@ First review
      - A code frozen at one corner loses amplitude at another.
      - medium
      - Up-only tracking after the search.
-     - Not covered yet: gm_search and the search bench are not built.
+     - search bench cases with the bias current doubled, restored, halved and restored again
+       after done, at every corner. Tracking also steps down on over (SR-2).
    * - DR-8
      - The followers' common-mode second harmonic moves single-ended limiter crossings.
      - high
      - Weak back-to-back inverters join the first stages of limiters k and k+8.
-     - clock bench at the release level (duty met) and clock_high at the upper detector level
-       (duty missed), every corner. limcomb bench with 8% common-mode second harmonic (run once
+     - clock bench at the release level and clock_high at 1.1 times over at ss_cold and ss_hot
+       (duty met at both, 50.5 to 52.6%). limcomb bench with 8% common-mode second harmonic (run once
        at tt with the earlier limiter).
    * - DR-9
      - Undefined windows let missing edges or sleep current pass.
@@ -84,7 +89,7 @@ First review
      - The spur budget spent all 24 dB on random error.
      - medium
      - Systematic lines below -36 dBc, random edge error 30 ps sigma at most.
-     - spur bench (locked row spur, 20 seeds: 17.9 to 23.7 dB, missed), clock bench
+     - spur bench (locked row spur, 20 seeds: 18.8 to 26.8 dB, missed), clock bench
        (systematic_spur, missed). Both are on the pending list.
    * - DR-11
      - 46 dB of image rejection overfills the polyphase share of the duty budget.
@@ -94,9 +99,10 @@ First review
    * - DR-12
      - The CI time was underestimated.
      - medium
-     - Budget revised. The spur run is asleep for 20 crystal periods and awake for two.
-     - .ci/run prints its wall and CPU time, and the clock and spur benches print theirs. The
-       sign-off run of the models configuration took 180 CPU minutes.
+     - Budget revised. The spur run is asleep for 20 crystal periods and awake for 1.6.
+     - .ci/run prints its wall and CPU time, and the clock and spur benches print theirs. CI
+       took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores (cpu_budget on the pending
+       list).
 
 Second review
 -------------
@@ -119,25 +125,25 @@ Second review
      - clock bench, own row limiter_settle (gate_drift_mv, the largest change of a limiter
        gate's cycle mean over the last crystal period of the settling run, 0.2 to 1.2 uV) and
        spur bench (own row spur_settle, the same figure before its measured period, 9.4 to
-       11.2 uV over the 20 seeds). The agree bench is not built yet.
+       11.2 uV over the 20 seeds). The agree bench settles as the clock bench does.
    * - SR-2
      - Tracking only steps up, so supply and temperature can double the amplitude after the
        search and clip the followers.
      - high
      - The detector has an upper level over, set by the window rule of RV-9. The search must
        step the code down when over stays asserted for a whole wait.
-     - detector bench (over_v 1.13 to 1.19 V), clock_high bench at 1.1 times over (edges_high
-       and duty_high met, 52.8 to 54.7%; systematic_spur_high missed). The step-down rule waits
-       for gm_search, which is not built yet.
+     - search bench (over_v 1.13 to 1.19 V), clock_high bench at 1.1 times over (edges_high
+       and duty_high met, 51.4 to 52.6%; systematic_spur_high missed), and the search bench's
+       cases of a doubled bias and of an amplitude ramped up through over.
    * - SR-3
      - A threshold made from vdd - VGS lets release fall to about 0.55 V at ss_cold, and no row
        checks it.
      - high
      - The detector threshold comes from a current-mode bandgap, so release holds at or above
        0.80 V over the corners.
-     - detector bench (own row detector_release, release_v at least 0.80 V at every corner,
-       0.807 V at ss_cold). A lower measured level counting as a search failure waits for the
-       search bench.
+     - search bench (own row detector_release, release_v at least 0.80 V at every corner,
+       0.807 V at ss_cold). The search bench counts a measured release under 0.80 V as a
+       failure.
 
 Review of the first landing
 ---------------------------
@@ -161,27 +167,31 @@ measured (RV-1 to RV-12).
      - Still open. A second self-biased gain stage gave 38 ps with up to 409 ps of rise and fall
        skew, because a self-biased stage that clips holds the mean of its output rather than its
        trip. The limiter now compares the ac-coupled first-stage outputs of the mates in a
-       self-biased differential amplifier, for 71 and 76 ps at 64 uA a limiter. The attempts are
-       in the failure notes.
-     - limiter bench, own rows limiter_rise_sigma and limiter_fall_sigma (20 seeds at tt, 71 and
-       76 ps against 114 and 120 for the first cut), and the spur row (spur bench, 20 seeds, 17.9
-       to 23.7 dB). All are on the pending list.
+       self-biased differential amplifier, for 71 and 76 ps at 64 uA a limiter, and 48.5 and
+       50.4 ps with the input divider of RV-2, whose larger coupling capacitor keeps more of the
+       swing. The attempts are in the failure notes.
+     - limiter bench, own rows limiter_rise_sigma and limiter_fall_sigma (20 seeds at tt, 48.5
+       and 50.4 ps against 114 and 120 for the first cut), and the spur row (spur bench, 20
+       seeds, 18.8 to 26.8 dB). All are on the pending list.
    * - RV-2
      - The clock bench's own edges give 23.8 dB of carrier-to-spur ratio at ss_cold, with the tap
        pairs erring by up to 58 ps in a pattern that repeats twice per period.
      - high
-     - Traced to the followers' third harmonic: at ss_cold the bias gives the sinks about 108 uA
-       against the filter's 110 uA peak input current, so the followers cut off. The sinks now
-       carry 24 bias units and the replica lifts the outputs. A filter that halves the input
-       current was tried and set aside (failure notes).
-     - clock bench figure csr_db, own row systematic_spur (36 dB at every corner). With the
-       first-cut limiter and the schematic filter, ss_cold went from 23.8 to 26.7 dB
-       (``signoff sim signoff/eurythm.toml clock --corner ss_cold --schematic``), and the tap
-       pairs' crossings from 58 to 32 ps peak to peak. The lines at 4 and 12 times the crystal
-       frequency then set it: the three tap amplitudes and a limiter delay that follows them. The
-       comparator limiter follows amplitude more (130 ps between 65 and 90 mV), so the sign-off
-       run reads 17.8 to 22.1 dB. Still open and on the pending list. Equal tap amplitudes, shown
-       within 2% on a second filter's schematic, are the fix in view.
+     - Traced first to the followers' third harmonic: at ss_cold the bias gives the sinks about
+       108 uA against the filter's 110 uA peak input current, so the followers cut off. The sinks
+       now carry 24 bias units and the replica lifts the outputs. The lines at 4 and 12 times
+       the crystal frequency then came from the taps' unequal amplitudes (the quadrature taps are
+       1.41 times the 45 degree taps on the extracted core) and a limiter delay that follows its
+       gate amplitude by about 10 ps/mV. Each limiter now divides its tap down to the gate
+       amplitude of the 45 degree taps with a coupling and a shunt capacitor, its bias resistor
+       scaled to hold the high-pass corner, with values for each tap class fitted at tt, ff_cold
+       and ss_hot. A filter that halves the input current was tried and set aside (failure notes).
+     - clock bench figure csr_db, own row systematic_spur (36 dB at every corner), and
+       systematic_spur_high. systematic_spur reads 48.4, 39.0 and 39.8 dB at tt, ss_cold and
+       ss_hot, and 34.9 dB at ff_cold, against 17.8 to 22.1 dB before the dividers. At 1.1 times
+       over it reads 27.8 and 30.3 dB at ss_cold and ss_hot. The dividers' capacitive balance of
+       the classes' unequal bias conductance holds at one resistor and capacitor corner, so both
+       rows stay on the pending list.
    * - RV-3
      - At over (1.46 to 1.54 V) the followers' sinks run out at the slow corners, and the duty
        reaches 86.7%.
@@ -189,10 +199,10 @@ measured (RV-1 to RV-12).
      - over is set by the window rule from the measured steady amplitude per code, at 1.13 to
        1.19 V. The sinks carry more current. clock_high starts at 1.1 times the over level that
        the detector ramp reads at its corner, with en high.
-     - amplitude bench (own row amplitude_window, margin 1.08 to 1.15 against 1.05), clock_high
-       at ss_cold and ss_hot (edges_high and duty_high met, 52.8 to 54.7%; systematic_spur_high
+     - search bench (own row amplitude_window, margin 1.08 to 1.15 against 1.05), clock_high
+       at ss_cold and ss_hot (edges_high and duty_high met, 51.4 to 52.6%; systematic_spur_high
        missed), and the make target clock-high-fast at tt and ff_cold (edges and duty met, 51.2 to
-       53.1%, csr 21.1 and 22.3 dB).
+       53.1%, csr 21.1 and 22.3 dB, run before the limiters' input dividers).
    * - RV-4
      - At ff, 1.62 V, 105 C with low R and C, trip and over assert at 0.70 V and never release.
      - high
@@ -230,15 +240,23 @@ measured (RV-1 to RV-12).
      - medium
      - over above the measured trip times the largest neighbouring-code amplitude ratio, with 5%
        margin (code ratios 1.08 to 1.17).
-     - amplitude_window. The search-bench cases wait for gm_search and are on the pending list.
+     - amplitude_window (now from the search bench's steady amplitudes) and the search bench's
+       cases of a held code moved to 1.2 times trip and of an amplitude ramped up through over,
+       each of which must end with the code still and inside the window. over has hysteresis of
+       its own, so a step down by over lasts until the amplitude falls below over's release, and
+       the search bench prints over's release against release times the code ratio as well
+       (1.09 to 1.17).
    * - RV-10
      - The CPU cap misses the 30-minute aim.
      - medium
      - clock_high runs in CI at the two slow corners only, en high from the start. The polyphase
-       bench is AC only, and the spur bench wakes for two periods only.
-     - .ci/run prints its wall and CPU time. The sign-off run of the models configuration took
-       27.5 minutes and 180 CPU minutes on 8 cores. The clock bench still takes 13.5 to 17 CPU
-       minutes a corner against 8, on the pending list.
+       bench is AC only, and the spur bench wakes for two periods only. The settling runs of the
+       clock and spur benches take a 300 ps step limit, and the search bench's Rneg table took
+       over the amplitude bench's window margin.
+     - .ci/run prints its wall and CPU time. CI took 32 to 35 minutes and 216 to 223 CPU
+       minutes on 8 cores, with the search, agree, noise and flow benches added, so a 2-core
+       machine needs at least 110 minutes of its 120. The clock bench still takes about 15.5 CPU minutes a corner
+       against 8, on the pending list.
    * - RV-11
      - en gates the output buffer regardless of the combined clock's phase, so an enable can
        leave a runt.

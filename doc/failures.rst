@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a fault that a simulation showed while the first cut was built, with its cause and
-the fix that went into the circuit or bench. Every figure here is from the schematic netlists,
-run with ``signoff sim signoff/eurythm.toml BENCH --corner CORNER`` on the bench that the entry
-names (clock, xo, detector, polyphase or limcomb), at tt unless a corner is given. The limiter
+Each entry is a fault that a simulation showed while the design was built, with its cause and
+the fix that went into the circuit, logic or bench. Every figure here is from
+``signoff sim signoff/eurythm.toml BENCH --corner CORNER`` on the bench that the entry names, at
+tt unless a corner is given. Those runs simulate the schematic netlists, with the polyphase core
+extracted from its layout once it was drawn, and the search logic in Icarus. The limiter
 mismatch figure comes from a testbench outside the repository, and the entry says so.
 
 Oscillator
@@ -216,6 +217,23 @@ Comparator structures for the limiter
      A fully differential amplifier with resistive common-mode feedback left -580 ps of skew at
      77 uA, because its output centre sat far from the NAND's trip.
 
+Limiter delay following the tap amplitude (open at ff_cold)
+   On the extracted filter the quadrature taps are 1.41 times the 45 degree taps, and the 22.5 and
+   67.5 degree taps 1.06 and 1.11 times. The limiter's delay follows its gate amplitude by about
+   10 ps/mV, so with nominal devices the spur bench at tt put the quadrature pairs 76 ps early and
+   the 45 degree pairs 42 ps late, for 22.3 dB (``signoff sim signoff/eurythm.toml spur --corner tt
+   --samples 0``, extracted filter). Each limiter now divides its tap down to the gate amplitude of
+   the 45 degree taps with a coupling and a shunt capacitor, and its bias resistor is scaled to hold
+   the high-pass corner. The three values of each tap class were fitted on the polyphase bench for
+   equal gate amplitude, gate phase and tap phase at tt, ff_cold and ss_hot. The gates then agree
+   within 0.2 mV, and the clock bench reads 48.7, 39.0 and 39.7 dB at tt, ss_cold and ss_hot, but
+   34.8 dB at ff_cold. The classes draw unequal conductance through their bias resistors, which the
+   fit can balance with capacitance only at one resistor and capacitor corner, so the classes' gate
+   phases part by up to 0.2 degree at ff_cold and ss_hot. A fit at tt alone read 0.28 degree at
+   ff_cold, and bias resistors twice as long left the gates 0.10 mV from settled at the end of the
+   spur bench's 20 periods. The taps are now 5% smaller and the supply current at tt rose from
+   1.908 to 1.959 mA.
+
 Benches
 -------
 
@@ -252,6 +270,100 @@ Clock bench over its CPU budget
    run (10 to 14 with the first-cut limiter). Each Newton iteration
    of the whole circuit costs about 6 ms, mostly device evaluation, and after enable every 400 MHz
    edge needs small steps. A larger step limit and another integration method did not help, and
-   KLU saved about 14%. The settling run (1 us, about 3 minutes) cannot be shortened because the
-   pin common mode at ss_cold still moves 0.84 mV over the clock run. The miss is on the pending
-   list.
+   KLU saved about 14%. The settling run (1 us) cannot be shortened because the pin common mode
+   at ss_cold still moves 0.85 mV over the clock run. Asleep, only the comparators switch, at
+   the crystal frequency, so the settling run now has a step limit of 300 ps against 200 ps.
+   It took 190 CPU seconds at tt and ss_cold against 270 to 280, and the clock figures moved by
+   0.03 dB (csr_db), 0.02% (duty) and 0.04 mV (pin drift, 0.88 mV at ss_cold). The miss is on the
+   pending list.
+
+Spur bench over its CPU budget
+   The spur bench took 172 to 217 CPU seconds a seed against a budget of 120 (nominal devices
+   and two seeds, ``--samples 0`` and ``--samples 2``, the old and new bench run side by side on
+   the same load). More than half of
+   it went to the 20 crystal periods asleep at the awake step limit of 100 ps, although asleep
+   only the comparators switch, at the crystal frequency. The settling now runs on its own with
+   a 300 ps step limit. The awake run starts from its last point, a zero crossing of the pins'
+   sources, with every node set by .ic and en rising at once. Longer limits saved nothing,
+   because about 30% of their steps were rejected at the comparator edges, and 200 ps took 71 s.
+   The awake run now stops 1.125 periods after the wake period instead of 1.2, which is past the
+   latest end of the measured window. A seed takes 113 to 123 s, about two thirds of the single
+   run on the same load. The phase edges and path delays moved by 0.7 to 1.0 ps rms and 2.5 ps
+   at most, csr_db by up to 0.14 dB, and the gate drift by 3% at most. The single run moves as
+   much when its step limit is 99 ps instead of 100 ps (1.2 to 1.35 ps rms, 2.8 ps at most,
+   0.16 dB).
+   The awake run now wakes for half a period instead of one before its measured period, because
+   the limiters settle within 4 ns. With nominal devices at tt that cut the awake run from 92
+   to 69 CPU seconds, and the phase edges and path delays moved by 2.6 ps at most and about
+   1 ps rms (csr_db 57.8 against 58.3 dB, with the input dividers).
+
+Limiter edges cut by the spur window
+   The spur bench took each limiter's edges from the period that starts half an output slot
+   (626 ps) before an output edge. The path delay is close to that, so at every seed one limiter
+   edge fell within 1 to 5 ps of the window's start or end. After a shift of 1 ps, l6 had no
+   rising edge in the period at a mismatch seed and the bench stopped. The limiter edges are now
+   taken from a window that starts 1/64 of a period earlier, and their times are kept modulo the
+   period, as the model uses them.
+
+Search logic and model
+----------------------
+
+Search reference without over's hysteresis
+   The first search bench expected tracking to stop stepping down once a code's steady
+   amplitude fell below over. The detector holds over asserted down to its own release level
+   (1.087 against 1.173 V at tt), so gm_search rightly took one more step, and three cases read
+   as failures at tt. The detector levels now include over's release, the reference follows it
+   for steps of the bias, and the ramp case, whose last code depends on where each step falls on
+   the ramp, checks that the code ends still, inside the window and moved down without a step
+   back.
+
+Stale detector state between cases
+   The search testbench restarted the crystal at 1 uV but left trip asserted from the case
+   before. gm_search stepped to code 14 at once, saw trip fall within the wait, and ended at code
+   15. The model's power-up now clears trip and over with the amplitude. Note that the logic does
+   the same with a trip that is high at reset, and tracking then brings the code down by over.
+
+Two top modules in the model file
+   Once the crystal was added to ``model/eurythm_model.sv``, Icarus elaborated both modules as
+   roots, and the spur bench's edge combination stopped on the missing Rneg table. Each bench
+   now names its top module.
+
+Steady amplitude from three points
+   With Rneg at 0.4, 0.8 and 1.25 V per code, the model's steady amplitudes lay up to 4% under
+   those of the amplitude bench's secant search (code 8 at tt: 0.949 against 0.988 V). A fourth
+   point at 1.0 V brought them within 1%, but the window margin at ff_cold still read 1.054
+   against 1.077, because code 4 settles between the 0.4 and 0.8 V points. One more run at each
+   code's estimated steady amplitude near the window now puts the margin within 0.1% of the
+   secant search at tt and ff_cold, so the search bench gives the window margin and the
+   amplitude bench was dropped.
+
+Kept code inside the hysteresis band
+   The search bench's first reference expected the search to end at the lowest code kept. When
+   that code settles between release and trip, the rejected code below has already taken the
+   amplitude under release, so trip is low on the return and never asserts again, and tracking
+   steps the code up once more (code 7 at 0.885 V became code 8 at tt). The logic was left as it
+   is, because the code ends above the floor with trip asserted, and the reference and the
+   datasheet now expect the extra step.
+
+Wake rule at mismatch seeds
+   The agree bench first took settle_ns with the wake row's rule (every output period within 10%
+   of Tref/8 and duty within 45 to 55%), which one seed never met, because mismatch leaves the
+   output periods unequal. At the seeds every rising edge must now recur one crystal period
+   later within the same 10% of Tref/8 (2.26 and 2.21 ns at the two seeds of the sign-off
+   run).
+
+Phase noise estimate over its stretch limit (open)
+   The noise bench estimates -116.0 dBc/Hz at 100 kHz at tt and -114.0 to -117.5 dBc/Hz over the
+   corners against the stretch limit of -120. The limiters' first stages and comparators
+   (-118.0 dBc/Hz at tt) and the filter's resistors at the taps (-120.6 dBc/Hz) set it, and the
+   crystal is about 34 dB under the total. Both parts fall with larger taps, and taps at 60 mV
+   would gain about 4.4 dB. The row gates nothing, and it stays open with tap_amplitude.
+
+Sign-off run over its CPU budget
+   With the search, agree, noise and flow benches added, the clean-clone run of ``.ci/run`` took
+   216 to 223 CPU minutes against about 175. The clock benches (about 87 minutes with
+   clock_high), the spur bench (52) and the search bench (29) take most of it. The detector ramp
+   ran in both the detector and the search bench at every corner, so the detector bench now runs
+   only at its crossing and the search bench gives detector_release. The settling runs of the
+   clock and spur benches took a 300 ps step limit (above). The rest stays on the pending list.
+

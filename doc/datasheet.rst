@@ -1,0 +1,595 @@
+Eurythm datasheet
+=================
+
+Eurythm is an 8x clock multiplier IP for SKY130. It turns a 50 MHz crystal into a 400 MHz clock
+without a PLL and without trim, for an always-on management link whose clock must be back within
+100 ns of enable. A differential cross-coupled oscillator keeps the crystal running, also in
+sleep. A source-follower driver feeds a four-stage RC polyphase filter, and a resistive ladder
+splits its quadrature outputs into sixteen phases 22.5 degrees apart. Sixteen ac-coupled,
+self-biased limiters square the phases, and a transmission-gate XOR tree folds their edges into
+400 MHz. Phase accuracy rests on the matching of resistors and capacitors, so nothing is tuned.
+The taps come in four amplitudes, and a limiter's delay follows the amplitude at its gate, so
+each limiter's input is a capacitive divider that brings its gate to the amplitude of the
+smallest taps. A small state machine, gm_search, sets the oscillator's Gm code at power-up and
+keeps the crystal amplitude inside a window afterwards.
+
+.. code-block:: text
+
+    xtal_p ─┬─ xo_core ──┬─► driver ─► polyphase ──p0..p15──► 16 x limiter ──► combiner ─► clk_out
+    xtal_n ─┘     ▲      │                                                                  400 MHz
+                  │      ├─► detector ─► trip, over ──────┐
+                  │      └─► reference limiter ─► ref_clk ┴─► gm_search ─► done, weak
+                  └─────────────────── gm[3:0] ──────────────────┘
+
+The analog blocks are hand-written SPICE subcircuits in ``cells/``, with ``cells/eurythm.spice``
+as the top cell. The polyphase core is drawn (``layout/polyphase.py``) and its extracted netlist
+is what the whole-circuit benches simulate. gm_search is ``rtl/gm_search.sv``. The real-number
+model, ``model/eurythm_model.sv``, holds the crystal's build-up under the Gm code with the
+detector's levels, and the clock path's edge combination.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, -40 to 105 C
+   * - xtal_p, xtal_n
+     - analog
+     - Crystal pins, with 8 pF from each pin to vss (4 pF load across the crystal)
+   * - gm3..gm0
+     - input
+     - Oscillator Gm code, from gm_search
+   * - en
+     - input
+     - 1 runs the limiters' last stages and the combiner. clk_out starts with a whole pulse.
+   * - trip
+     - output
+     - Crystal amplitude above the detector threshold (asserts at 0.91 to 0.97 V and releases at
+       0.81 to 0.87 V peak differential over the corners)
+   * - over
+     - output
+     - Crystal amplitude above the top of the amplitude window (asserts at 1.13 to 1.19 V and
+       releases at about 1.09 V at tt)
+   * - ref_clk
+     - output
+     - Crystal-frequency clock for gm_search
+   * - clk_out
+     - output
+     - 400 MHz into 50 fF, low while en is low
+
+gm_search runs on ref_clk and has these ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - ref_clk
+   * - rst_n
+     - input
+     - Power-on reset, asserted asynchronously. Its release must be synchronous to clk, and the
+       flow times it as an input 4 ns after the clock edge.
+   * - trip, over
+     - input
+     - Detector levels, each taken through two synchronising registers
+   * - gm[3:0]
+     - output
+     - Oscillator Gm code, 15 at reset
+   * - done
+     - output
+     - The search has ended and tracking runs
+   * - weak
+     - output
+     - trip did not assert within 2^20 cycles of reset, so the code stays at 15
+
+Operation
+---------
+
+Power-up and search
+~~~~~~~~~~~~~~~~~~~
+
+At reset gm_search holds code 15 and the crystal builds up from noise, with ref_clk from the
+reference limiter on the pins. Once trip is synchronised, the code steps down by one and a wait
+of 2^16 cycles (1.31 ms, about fifteen amplitude time constants of the limiting core) starts.
+Each search step re-arms a flag that any cycle with trip low clears. When the wait ends with the
+flag set, the code steps down again. When it ends with the flag cleared, the code steps back up
+to the last code kept and done rises. The search therefore keeps the lowest code whose
+amplitude stays above the release level.
+
+The detector's hysteresis shapes the last step. The rejected code takes the amplitude below
+release, so trip is low when the search returns. If the kept code settles inside the band
+between release and trip, trip stays low and tracking steps the code up once more, to a code
+whose amplitude asserts trip. The code then ends one above the lowest code kept, which costs a
+little current and leaves more amplitude.
+
+If trip has not asserted 2^20 cycles (21 ms) after reset, weak and done rise and the code stays
+at 15.
+
+Tracking
+~~~~~~~~
+
+After done, a release of trip that lasts a whole wait steps the code up by one, and an over that
+lasts a whole wait steps it down by one. Tracking steps do not re-arm the flag. After a step down
+the amplitude decays towards the lower code's steady amplitude with trip held. The window from
+release to over is wider than the steady-amplitude ratio of neighbouring codes in use, with
+margin, so a step down by over never takes the amplitude below release and there is no limit
+cycle. over has hysteresis of its own and holds until the amplitude falls below over's release
+level (about 1.09 V at tt), so a step down by over is followed by another while the amplitude
+stays above that level.
+
+Sleep and wake
+~~~~~~~~~~~~~~
+
+With en low the crystal, xo_core, bias, detector, driver, polyphase filter and every self-biased
+limiter stage keep running. Only the limiters' gated NAND and output inverter and the combiner
+stop, and clk_out is held low. Every coupling node therefore holds its bias for any length of
+sleep, and the output is correct a few nanoseconds after en rises. en reaches the output gate
+through a latch that is transparent only while the combined clock is low, so enable never cuts a
+pulse short.
+
+Benches
+-------
+
+Each bench is an ngspice deck in ``benches/`` or a command in ``scripts/`` that runs several
+simulations, and ``signoff run signoff/eurythm.toml`` runs them all at every corner unless the
+table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60
+
+   * - Bench
+     - What it runs
+   * - clock
+     - The whole circuit, started from a 1 us settling run asleep, with en rising at 40 ns.
+       Edges, duty and current over 8 crystal periods from 140 ns after enable, and the
+       carrier-to-spur ratio of those edges.
+   * - clock_high
+     - As clock, with the crystal at 1.1 times the over level and en high from the start, at
+       ss_cold and ss_hot.
+   * - spur
+     - 20 seeds at tt. A short run of the clock path with the pins driven at the release level.
+       Each phase's edges and each combiner path's delay go into the model's edge combination.
+   * - agree
+     - 2 seeds at tt. The whole circuit, settled as clock, against the model fed by the spur
+       bench's short run at the same seed. The figure is the difference of their worst lines.
+   * - search
+     - Detector levels and large-signal Rneg of the oscillator group per code at 0.4, 0.8, 1.0 and
+       1.25 V peak differential, with one more run at each code's steady amplitude near the
+       window. gm_search then runs with the model's crystal in Icarus over nine cases: the
+       normal search, the bias doubled, restored, halved and restored again after done, the held
+       code's amplitude moved between over and 1.2 times trip, an amplitude ramped up through
+       over, a kept code settling inside the hysteresis band, and a code 15 that never trips.
+       Each case checks the code, that it stays still, and that the amplitude ends inside the
+       window. A release level under 0.80 V also counts as a failure.
+   * - reset
+     - gm_search in Icarus. Output bits that are unknown in reset and after release (no analog
+       corner).
+   * - flow
+     - gm_search through the stock OpenROAD flow on sky130hd, at the kit's ss 100 C 1.60 V and
+       ff -40 C 1.95 V libraries with a 20 ns clock and a 5% derate. Routing, DRC and antenna
+       violations, and the worst setup and hold slack (no analog corner).
+   * - noise
+     - .noise of the oscillator group, driver, filter, limiters and combiner at operating points
+       that stand for the crossings, referred to time by their slopes, and Leeson's equation for
+       the crystal. An estimate, not a periodic noise analysis.
+   * - xo, xo_kick, xo_dac
+     - The oscillator core with the pins' loads: negative resistance at code 15, the residual of
+       a kick with the motional arm removed, and the Gm DAC's tail current per code.
+   * - detector, bandgap_loop, bandgap_start
+     - The detector's levels on a slow amplitude ramp, only at the crossing of fast devices
+       with 105 C, 1.62 V and low R and C (the search bench takes the same levels at every
+       corner), the bandgap's loop gain and its start-up.
+   * - polyphase, limiter
+     - The extracted filter under sixteen limiters (AC), and one limiter pair at 60 mV.
+
+Planted faults (``tests/faults/``) are applied to a copy of the project by the sign-off run:
+one Gm DAC unit drawn at twice its width (caught by the DAC step row on xo_dac), a limiter
+whose first stage opens its self-bias loop in sleep (limiter wake), weak left out of
+gm_search's reset (reset), and two trim stubs of the drawn core exchanged (the core's own phase
+row in ``signoff/polyphase.toml``).
+
+Results
+-------
+
+All figures come from ``signoff run signoff/eurythm.toml`` at the four locked corners: tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 105 C, high R and C) and ff_cold
+(1.98 V, -40 C, low R and C). Sampled rows run fixed mismatch seeds at tt. The view says what
+was simulated. "Extracted core" means the whole circuit or clock path with the polyphase core
+extracted from its layout and every other block from its schematic. The clock bench starts the
+crystal at the detector's release level (0.80 V peak differential) with the lowest code that
+sustains it, and clock_high at 1.1 times the over level read at its corner, with en high.
+
+Specification
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 24 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Bench and view
+     - Status
+   * - Rising output edges per crystal period
+     - exactly 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - clock, extracted core
+     - met
+   * - Duty of every output period, %
+     - 45 to 55
+     - 51.0 to 51.2
+     - 51.8 to 52.3
+     - 51.4 to 51.8
+     - 50.5 to 50.9
+     - clock, extracted core
+     - met
+   * - Correct output after enable, ns
+     - 100 at most
+     - 2.3
+     - 2.0
+     - 2.1
+     - 2.5
+     - clock, extracted core
+     - met
+   * - Supply current enabled, mA
+     - 2 at most
+     - 1.96
+     -
+     -
+     -
+     - clock, extracted core
+     - met
+   * - Negative resistance at code 15 with the pins' loads, ohm
+     - 42 at least
+     - 121
+     - 110
+     - 87
+     - 168
+     - xo, schematic
+     - met
+   * - Kick residual at code 15, %
+     - 10 at most
+     - 0.16
+     - 0.36
+     - 1.37
+     - 0.005
+     - xo_kick, schematic
+     - met
+   * - Carrier-to-spur ratio, worst of 20 seeds, dB
+     - 24 at least
+     - 18.8
+     -
+     -
+     -
+     - spur, model fed by the extracted core
+     - missed
+   * - Model against transistors at two seeds, dB
+     - 3 at most
+     - 0.65, 1.40
+     -
+     -
+     -
+     - agree, model and extracted core
+     - met
+   * - Phase noise at 100 kHz, dBc/Hz (stretch, estimate)
+     - -120 at most
+     - -116.0
+     - -116.8
+     - -114.0
+     - -117.5
+     - noise, .noise of the extracted core
+     - missed
+   * - Gm search failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - search, model and RTL with schematic Rneg
+     - met
+   * - Final code and amplitude of the search, V
+     -
+     - 8, 0.986
+     - 9, 0.936
+     - 11, 1.005
+     - 6, 0.959
+     - search, model
+     -
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - reset, RTL
+     - met
+   * - Flow violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - flow, sky130hd
+     - met
+   * - Worst setup and hold slack, ns
+     - 0 at least
+     - 0.109
+     -
+     -
+     -
+     - flow, slow and fast
+     - met
+
+Design rows
+~~~~~~~~~~~
+
+These rows hold the cases of the design review (``doc/design_review.rst``) and the budgets that
+the specification's rows rest on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 24 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Bench and view
+     - Status
+   * - Runt pulses, enable included
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - clock, extracted core
+     - met
+   * - clk_out edges before enable
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - clock, extracted core
+     - met
+   * - Pin common-mode drift over the run, mV
+     - 1 at most
+     - 0.10
+     - 0.84
+     - 0.23
+     - 0.08
+     - clock, extracted core
+     - met
+   * - Crystal amplitude drift over the run, %
+     - 1 at most
+     - 0.05
+     - 0.04
+     - 0.04
+     - 0.02
+     - clock, extracted core
+     - met
+   * - Smallest limiter input at release, mV
+     - 60 at least
+     - 33.6
+     - 33.9
+     - 32.7
+     - 34.7
+     - clock, extracted core
+     - missed
+   * - Carrier-to-spur ratio of the output edges, nominal devices, dB
+     - 36 at least
+     - 48.4
+     - 39.0
+     - 39.8
+     - 34.9
+     - clock, extracted core
+     - missed
+   * - Edges and duty at 1.1 times over, %
+     - 8, 45 to 55
+     -
+     - 8, 51.7 to 52.6
+     - 8, 51.4 to 51.9
+     -
+     - clock_high, extracted core
+     - met
+   * - Carrier-to-spur ratio at 1.1 times over, dB
+     - 36 at least
+     -
+     - 27.8
+     - 30.3
+     -
+     - clock_high, extracted core
+     - missed
+   * - Limiter gate drift in the last settling period, uV
+     - 25 at most
+     - 0.3
+     - 1.0
+     - 0.1
+     - 0.3
+     - clock, extracted core
+     - met
+   * - Limiter gate drift before the spur bench's period, uV
+     - 25 at most
+     - 12.1 to 14.6
+     -
+     -
+     -
+     - spur, 20 seeds
+     - met
+   * - Detector release, V peak differential
+     - 0.80 at least
+     - 0.860
+     - 0.807
+     - 0.866
+     - 0.852
+     - search (detector ramp), schematic
+     - met
+   * - Detector trip and over, V peak differential
+     -
+     - 0.94, 1.17
+     - 0.91, 1.13
+     - 0.97, 1.19
+     - 0.92, 1.16
+     - search (detector ramp), schematic
+     -
+   * - Release at ff, 1.62 V, 105 C, low R and C, V
+     - 0.80 at least
+     -
+     -
+     -
+     - 0.887
+     - detector, schematic
+     - met
+   * - Window margin over the code steps
+     - 1.05 at least
+     - 1.130
+     - 1.111
+     - 1.147
+     - 1.077
+     - search, schematic Rneg and model
+     - met
+   * - Gm DAC step error, LSB
+     - 0.5 at most
+     - 0.034
+     - 0.034
+     - 0.041
+     - 0.031
+     - xo_dac, schematic
+     - met
+   * - Bandgap phase margin, degrees
+     - 45 at least
+     - 73.7
+     - 72.9
+     - 74.8
+     - 72.4
+     - bandgap_loop, schematic
+     - met
+   * - Bandgap start-up from a ramp and from a dead state, us
+     - 10 at most
+     - 1.34, 0.20
+     - 1.57, 0.80
+     - 1.61, 1.00
+     - 1.28, 0.24
+     - bandgap_start, schematic
+     - met
+   * - Image rejection, dB
+     - 52 at least
+     - 64.3
+     - 58.5
+     - 55.9
+     - 62.8
+     - polyphase, extracted core
+     - met
+   * - Worst phase error at the limiter gates, degrees
+     - 0.27 at most
+     - 0.083
+     - 0.145
+     - 0.204
+     - 0.197
+     - polyphase, extracted core
+     - met
+   * - Filter random phase error, ps
+     - 12 at most
+     - 2.8 to 9.7
+     -
+     -
+     -
+     - polyphase, 20 seeds
+     - met
+   * - Limiter random edge error, rise and fall, ps
+     - 22 at most
+     - 48.5, 50.4
+     -
+     -
+     -
+     - limiter, 20 seeds, schematic
+     - missed
+   * - Limiter wake, ns
+     - 30 at most
+     - 2.7
+     - 3.6
+     - 3.5
+     - 2.0
+     - limiter, schematic
+     - met
+
+The drawn core passes DRC, LVS and extraction in ``signoff run signoff/polyphase.toml`` (352 by
+199 um), with its own phase row met at every corner.
+
+Curves
+------
+
+.. figure:: plots/wake.png
+
+   Crystal pins, three taps and clk_out around enable at tt, from the clock bench of
+   ``signoff run signoff/eurythm.toml`` (whole circuit, polyphase core extracted).
+
+.. figure:: plots/spur_lines.png
+
+   Output lines at the worst of the spur bench's 20 mismatch seeds (model, fed by the schematic
+   clock path with the extracted core). The dashed line is the -24 dBc limit.
+
+.. figure:: plots/codes.png
+
+   Steady amplitude per Gm code at the four corners (model, from the search bench's Rneg table),
+   and large-signal Rneg per code at tt at the four amplitudes of the table (transistors,
+   schematic, search bench).
+
+.. figure:: ../layout/polyphase.png
+
+   The drawn polyphase core, 352 by 199 um.
+
+The plots are made by ``scripts/datasheet_plots.py`` (``make plots``) from the folders that
+``signoff run signoff/eurythm.toml`` leaves in ``build/signoff/eurythm``. Those in ``doc/plots``
+come from the clean-clone run of ``.ci/run`` whose figures fill the tables above.
+
+Open items
+----------
+
+Every missed row stands in ``signoff/pending`` with its reason, so the sign-off run ends in
+SIGNOFF OPEN. In plain words:
+
+- The carrier-to-spur ratio over mismatch reaches 18.8 dB at the worst of 20 seeds against
+  24 dB, and 17 seeds are under. The limiter's random edge error sets it: 48.5 ps (rise) and
+  50.4 ps (fall) against 22 ps, because the comparator that follows the mates' first stages
+  keeps its own offset.
+- The output edges of nominal devices carry lines at 34.9 dB at ff_cold against 36 dB, and at
+  27.8 and 30.3 dB at 1.1 times over at ss_cold and ss_hot. The limiters' input dividers
+  balance the tap classes with capacitance, which holds at one resistor and capacitor corner.
+- The smallest limiter input is 32.7 to 34.7 mV at the release level against 60 mV. The drawn
+  core's bus wiring loads each stage and quadrature node with 90 to 165 fF.
+- The stretch phase-noise estimate is -114.0 to -117.5 dBc/Hz against -120 dBc/Hz. It gates
+  nothing. The limiters and the filter's resistors set it, and both gain from larger taps.
+- The sign-off run takes 216 to 223 CPU minutes against the 175 of the 30-minute aim, because
+  the clock bench takes about 15.5 CPU minutes a corner and the spur bench about 2.4 a seed.
+
+Limitations
+-----------
+
+- The noise figure is an estimate from .noise at operating points that stand for the crossings.
+  ngspice has no periodic noise analysis, and it leaves out the limiters' output inverters and
+  the combiner's output buffer.
+- The crystal's build-up, the search and tracking run in the model, because a search step lasts
+  1.31 ms. The whole-circuit benches start the crystal at its steady amplitude with the code held.
+- weak needs ref_clk. A crystal that never oscillates leaves gm_search at code 15 with done low.
