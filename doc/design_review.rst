@@ -101,8 +101,8 @@ First review
      - medium
      - Budget revised. The spur run is asleep for 20 crystal periods and awake for 1.6.
      - .ci/run prints its wall and CPU time, and the clock and spur benches print theirs. CI
-       took 19 minutes and 120 CPU minutes on 8 cores, and 70 minutes held to two cores (32 to
-       35 minutes and 216 to 223 CPU minutes on an earlier, slower build machine).
+       took 19 to 27 minutes and 120 to 166 CPU minutes on 8 cores, and 70 minutes held to two
+       cores (32 to 35 minutes and 216 to 223 CPU minutes on an earlier, slower build machine).
 
 Second review
 -------------
@@ -254,10 +254,10 @@ measured (RV-1 to RV-12).
        clock and spur benches take a 300 ps step limit, and the search bench's Rneg table took
        over the amplitude bench's window margin.
      - .ci/run prints its wall and CPU time. With the search, agree, noise and flow benches
-       added, CI took 19 minutes and 120 CPU minutes on 8 cores, and 70 minutes and 138 CPU
-       minutes held to two cores, inside the 120-minute limit. The clock bench takes 7 to 13 CPU
-       minutes a corner against 8. An earlier, slower build machine took 32 to 35 minutes and
-       216 to 223 CPU minutes on 8 cores.
+       added, CI took 19 to 27 minutes and 120 to 166 CPU minutes on 8 cores in two runs, and
+       70 minutes and 138 CPU minutes held to two cores, inside the 120-minute limit. The clock
+       bench takes 7 to 15.5 CPU minutes a corner against 8. An earlier, slower build machine
+       took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores.
    * - RV-11
      - en gates the output buffer regardless of the combined clock's phase, so an enable can
        leave a runt.

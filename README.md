@@ -82,7 +82,7 @@ The drawn core passes DRC, LVS and extraction in `signoff run signoff/polyphase.
 199 um), with its own phase row met at every corner. The detector's release also holds at ff,
 1.62 V and 105 C with low R and C (0.887 V), and doc/crossings.rst has each block's shortest bench
 at the other crossings. `signoff/pending` lists every missed row with its cause. The clock bench
-takes 7 to 13 CPU minutes a corner and the spur bench 50 to 110 s a seed on the build machine.
+takes 7 to 15.5 CPU minutes a corner and the spur bench 50 to 115 s a seed on the build machine.
 The datasheet has every figure with its bench and view, and the curves.
 
 ## Use
@@ -99,9 +99,10 @@ make plots             # the datasheet's curves from the last signoff run (needs
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the
 layout and prints the pending list with its own wall and CPU time). On the 8-core build machine
-CI took 19 minutes and 120 CPU minutes, and held to two of its cores (`taskset -c 0,1`) it took
-70 minutes and 138 CPU minutes, inside CI's 120-minute limit. An earlier, slower build machine
-took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores for the same benches.
+two clean-clone runs of CI took 19 and 27 minutes and 120 and 166 CPU minutes, and held to two
+of its cores (`taskset -c 0,1`) CI took 70 minutes and 138 CPU minutes, inside its 120-minute
+limit. An earlier, slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8
+cores for the same benches.
 
 ## Tools
 
