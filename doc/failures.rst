@@ -366,10 +366,10 @@ Sign-off run over its CPU budget
    ran in both the detector and the search bench at every corner, so the detector bench now runs
    only at its crossing and the search bench gives detector_release. The settling runs of the
    clock and spur benches took a 300 ps step limit (above). On the build machine of later
-   clean-clone runs, with the same figures, ``.ci/run`` took 19 and 27 minutes and 120 and 166
-   CPU minutes on 8 cores (clock bench 7 to 11 and 9.5 to 15.5 CPU minutes a corner, spur bench
-   50 to 105 and 92 to 114 s a seed), and 70 minutes and 138 CPU minutes held to two cores by
-   ``taskset -c 0,1``. The CPU time follows the machine and varied by 38% between runs on
-   the same one. Both runs there meet the aim, the slower with 9 CPU minutes to spare, so the
-   row left the pending list.
+   clean-clone runs, with the same figures, ``.ci/run`` took 19, 27 and 29 minutes and 120, 166
+   and 181 CPU minutes on 8 cores (clock bench 7 to 11, 9.5 to 15.5 and 10 to 17.5 CPU minutes
+   a corner, spur bench 50 to 105, 92 to 114 and 109 to 131 s a seed), and 70 minutes and 138
+   CPU minutes held to two cores by ``taskset -c 0,1``. The CPU time follows the machine and
+   varied by half between runs on the same one, so the aim is met only on a fast run, and the
+   row stays on the pending list.
 
