@@ -361,15 +361,16 @@ Phase noise estimate over its stretch limit (open)
 
 Sign-off run over its CPU budget
    With the search, agree, noise and flow benches added, the clean-clone run of ``.ci/run`` took
-   216 to 223 CPU minutes against about 175. The clock benches (about 87 minutes with
-   clock_high), the spur bench (52) and the search bench (29) take most of it. The detector ramp
-   ran in both the detector and the search bench at every corner, so the detector bench now runs
-   only at its crossing and the search bench gives detector_release. The settling runs of the
-   clock and spur benches took a 300 ps step limit (above). On the build machine of later
-   clean-clone runs, with the same figures, ``.ci/run`` took 19, 27 and 29 minutes and 120, 166
-   and 181 CPU minutes on 8 cores (clock bench 7 to 11, 9.5 to 15.5 and 10 to 17.5 CPU minutes
-   a corner, spur bench 50 to 105, 92 to 114 and 109 to 131 s a seed), and 70 minutes and 138
-   CPU minutes held to two cores by ``taskset -c 0,1``. The CPU time follows the machine and
-   varied by half between runs on the same one, so the aim is met only on a fast run, and the
-   row stays on the pending list.
+   216 to 223 CPU minutes against about 175. The clock benches (about 87 minutes with clock_high),
+   the spur bench (52) and the search bench (29) take most of it. The detector ramp ran in both the
+   detector and the search bench at every corner, so the detector bench now runs only at its
+   crossing and the search bench gives detector_release. The settling runs of the clock and spur
+   benches took a 300 ps step limit (above). On the build machine of later clean-clone runs, with
+   the same figures, ``.ci/run`` took 19, 27, 29 and 32 minutes and 120, 166, 181 and 191 CPU
+   minutes on 8 cores (clock bench 7 to 11 and up to 18.5 CPU minutes a corner, spur bench 50 to
+   105 and up to 138 s a seed), and 70 minutes and 138 CPU minutes held to two cores by
+   ``taskset -c 0,1`` on a fast run, which scales to about 100 minutes at the slowest run's speed
+   (an estimate, not run). The CPU time follows the machine and varied by more than half between
+   runs on the same one, so the aim is met only on a fast run, and the row stays on the pending
+   list.
 

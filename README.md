@@ -82,7 +82,7 @@ The drawn core passes DRC, LVS and extraction in `signoff run signoff/polyphase.
 199 um), with its own phase row met at every corner. The detector's release also holds at ff,
 1.62 V and 105 C with low R and C (0.887 V), and doc/crossings.rst has each block's shortest bench
 at the other crossings. `signoff/pending` lists every missed row with its cause. The clock bench
-takes 7 to 17.5 CPU minutes a corner and the spur bench 50 to 131 s a seed on the build machine.
+takes 7 to 18.5 CPU minutes a corner and the spur bench 50 to 138 s a seed on the build machine.
 The datasheet has every figure with its bench and view, and the curves.
 
 ## Use
@@ -98,12 +98,13 @@ make plots             # the datasheet's curves from the last signoff run (needs
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
-and prints the pending list with its own wall and CPU time). On the 8-core build machine three
-clean-clone runs of CI took 19 to 29 minutes and 120 to 181 CPU minutes, against the aim of 30
+and prints the pending list with its own wall and CPU time). On the 8-core build machine four
+clean-clone runs of CI took 19 to 32 minutes and 120 to 191 CPU minutes, against the aim of 30
 minutes and about 175 CPU minutes (cpu_budget on the pending list). Held to two of its cores
-(`taskset -c 0,1`) CI took 70 minutes and 138 CPU minutes, inside its 120-minute limit. An earlier,
-slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores for the same
-benches.
+(`taskset -c 0,1`) CI took 70 minutes and 138 CPU minutes, inside its 120-minute limit, during a
+fast spell of the machine; at the slowest run's speed that is about 100 minutes, an estimate that
+was not run. An earlier, slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8
+cores for the same benches.
 
 ## Tools
 
