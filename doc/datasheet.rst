@@ -581,8 +581,6 @@ SIGNOFF OPEN. In plain words:
   core's bus wiring loads each stage and quadrature node with 90 to 165 fF.
 - The stretch phase-noise estimate is -114.0 to -117.5 dBc/Hz against -120 dBc/Hz. It gates
   nothing. The limiters and the filter's resistors set it, and both gain from larger taps.
-- The sign-off run takes 120 to 191 CPU minutes on the build machine against the 175 of the
-  30-minute aim, because the clock bench takes 7 to 18.5 CPU minutes a corner against 8.
 
 Limitations
 -----------

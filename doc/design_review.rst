@@ -100,10 +100,10 @@ First review
      - The CI time was underestimated.
      - medium
      - Budget revised. The spur run is asleep for 20 crystal periods and awake for 1.6.
-     - .ci/run prints its wall and CPU time, and the clock and spur benches print theirs. CI
-       took 19 to 32 minutes and 120 to 191 CPU minutes on 8 cores, and 70 minutes held to two
-       cores (32 to 35 minutes and 216 to 223 CPU minutes on an earlier, slower build machine).
-       cpu_budget stays on the pending list.
+     - .ci/run prints its wall and CPU time, and the clock and spur benches print theirs. CI took
+       19 to 32 minutes and 120 to 191 CPU minutes on 8 cores, and 70 minutes held to two cores (32
+       to 35 minutes and 216 to 223 CPU minutes on an earlier, slower build machine). The aim is
+       met only on the fastest runs, and .ci/run prints its time on every run.
 
 Second review
 -------------
@@ -257,8 +257,8 @@ measured (RV-1 to RV-12).
      - .ci/run prints its wall and CPU time. With the search, agree, noise and flow benches added,
        CI took 19 to 32 minutes and 120 to 191 CPU minutes on 8 cores in four runs, and 70 minutes
        and 138 CPU minutes held to two cores, inside the 120-minute limit. The clock bench takes 7
-       to 18.5 CPU minutes a corner against 8, on the pending list. An earlier, slower build
-       machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores.
+       to 18.5 CPU minutes a corner against 8, so the aim is met only on the fastest runs. An
+       earlier, slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores.
    * - RV-11
      - en gates the output buffer regardless of the combined clock's phase, so an enable can
        leave a runt.

@@ -371,6 +371,6 @@ Sign-off run over its CPU budget
    105 and up to 138 s a seed), and 70 minutes and 138 CPU minutes held to two cores by
    ``taskset -c 0,1`` on a fast run, which scales to about 100 minutes at the slowest run's speed
    (an estimate, not run). The CPU time follows the machine and varied by more than half between
-   runs on the same one, so the aim is met only on a fast run, and the row stays on the pending
-   list.
+   runs on the same one, so the aim is met only on a fast run. No specification row fails under it,
+   so it is not on the pending list, and .ci/run prints the CPU time of every run.
 

@@ -100,7 +100,7 @@ make plots             # the datasheet's curves from the last signoff run (needs
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
 and prints the pending list with its own wall and CPU time). On the 8-core build machine four
 clean-clone runs of CI took 19 to 32 minutes and 120 to 191 CPU minutes, against the aim of 30
-minutes and about 175 CPU minutes (cpu_budget on the pending list). Held to two of its cores
+minutes and about 175 CPU minutes, which only the fastest runs met. Held to two of its cores
 (`taskset -c 0,1`) CI took 70 minutes and 138 CPU minutes, inside its 120-minute limit, during a
 fast spell of the machine; at the slowest run's speed that is about 100 minutes, an estimate that
 was not run. An earlier, slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8
