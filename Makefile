@@ -4,10 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test unit signoff corners layout layout-png clock-high-fast crossings plots flow
 
-sim:
+sim: layout
 	signoff sim signoff/eurythm.toml clock --corner tt
 
-corners:
+corners: layout
 	signoff sim signoff/eurythm.toml clock --corner tt,ss_cold,ss_hot,ff_cold -j 4
 
 # clock_high at the corners that CI leaves out

@@ -48,29 +48,30 @@ vs15 s15 harm dc {vcm} sin({vcm} {amp*odd} 49.9meg {15/16/49.9meg} 0 0)
 rs15 s15 p15 {rsource}
 
 * LIMITERS
-xlim0 p0 x0 x8 l0 en vdd 0 limiter
-xlim1 p1 x1 x9 l1 en vdd 0 limiter
-xlim2 p2 x2 x10 l2 en vdd 0 limiter
-xlim3 p3 x3 x11 l3 en vdd 0 limiter
-xlim4 p4 x4 x12 l4 en vdd 0 limiter
-xlim5 p5 x5 x13 l5 en vdd 0 limiter
-xlim6 p6 x6 x14 l6 en vdd 0 limiter
-xlim7 p7 x7 x15 l7 en vdd 0 limiter
-xlim8 p8 x8 x0 l8 en vdd 0 limiter
-xlim9 p9 x9 x1 l9 en vdd 0 limiter
-xlim10 p10 x10 x2 l10 en vdd 0 limiter
-xlim11 p11 x11 x3 l11 en vdd 0 limiter
-xlim12 p12 x12 x4 l12 en vdd 0 limiter
-xlim13 p13 x13 x5 l13 en vdd 0 limiter
-xlim14 p14 x14 x6 l14 en vdd 0 limiter
-xlim15 p15 x15 x7 l15 en vdd 0 limiter
+xlim0 p0 p8 l0 l8 en vdd 0 limiter
+xlim1 p1 p9 l1 l9 en vdd 0 limiter
+xlim2 p2 p10 l2 l10 en vdd 0 limiter
+xlim3 p3 p11 l3 l11 en vdd 0 limiter
+xlim4 p4 p12 l4 l12 en vdd 0 limiter
+xlim5 p5 p13 l5 l13 en vdd 0 limiter
+xlim6 p6 p14 l6 l14 en vdd 0 limiter
+xlim7 p7 p15 l7 l15 en vdd 0 limiter
+* The amplifiers' bias loops start near their running point, as on the limiter bench.
+.ic v(xlim0.fa)={vdd/2} v(xlim0.fb)={vdd/2} v(xlim0.ea)={vdd/2} v(xlim0.eb)={vdd/2}
+.ic v(xlim1.fa)={vdd/2} v(xlim1.fb)={vdd/2} v(xlim1.ea)={vdd/2} v(xlim1.eb)={vdd/2}
+.ic v(xlim2.fa)={vdd/2} v(xlim2.fb)={vdd/2} v(xlim2.ea)={vdd/2} v(xlim2.eb)={vdd/2}
+.ic v(xlim3.fa)={vdd/2} v(xlim3.fb)={vdd/2} v(xlim3.ea)={vdd/2} v(xlim3.eb)={vdd/2}
+.ic v(xlim4.fa)={vdd/2} v(xlim4.fb)={vdd/2} v(xlim4.ea)={vdd/2} v(xlim4.eb)={vdd/2}
+.ic v(xlim5.fa)={vdd/2} v(xlim5.fb)={vdd/2} v(xlim5.ea)={vdd/2} v(xlim5.eb)={vdd/2}
+.ic v(xlim6.fa)={vdd/2} v(xlim6.fb)={vdd/2} v(xlim6.ea)={vdd/2} v(xlim6.eb)={vdd/2}
+.ic v(xlim7.fa)={vdd/2} v(xlim7.fb)={vdd/2} v(xlim7.ea)={vdd/2} v(xlim7.eb)={vdd/2}
 
 * COMBINER
 xcomb l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vddc 0 combiner
 cload clk_out 0 50f
 
 .control
-save v(clk_out) v(en) v(vdd) i(vdd) i(vddc) v(xlim0.mid)
+save v(clk_out) v(en) v(vdd) i(vdd) i(vddc) v(xlim0.ma)
 + v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(l8) v(l9) v(l10) v(l11) v(l12) v(l13) v(l14) v(l15)
 tran 2p 600n 0 20p
 
@@ -82,8 +83,8 @@ let tw = tend - 4*tp
 meas tran ten when v(en)=$&vh rise=1
 meas tran idd avg i(vdd) from=$&tw to=$&tend
 meas tran iddc avg i(vddc) from=$&tw to=$&tend
-meas tran mid_early avg v(xlim0.mid) from=$&ten to=$&ten+tp
-meas tran mid_late avg v(xlim0.mid) from=$&tw to=$&tend
+meas tran mid_early avg v(xlim0.ma) from=$&ten to=$&ten+tp
+meas tran mid_late avg v(xlim0.ma) from=$&tw to=$&tend
 let idd_ua = -(idd + iddc)*1e6
 let idd_combiner_ua = -iddc*1e6
 let bias_drift_mv = (mid_late - mid_early)*1e3

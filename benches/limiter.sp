@@ -1,11 +1,12 @@
 limiter: mate pairs at the limiter floor and at two tap amplitudes, asleep then enabled
-.param vcm=0.9 rsource=25k tsleep=300n amp_a=0.06 amp_b=0.065 amp_d=0.09
+.param vcm=0.9 rsource=25k tsleep=500n amp_a=0.06 amp_b=0.065 amp_d=0.09
 .csparam tsleep={tsleep}
 
 * SUPPLY AND ENABLE
 * The limiters have their own supply, so its current is theirs alone. en rises through 1 kOhm
-* with a 100 ps edge after tsleep asleep (300 ns settles every coupling node to well under 1 ps
-* of delay; 150 ns leaves 3 to 10 ps).
+* with a 100 ps edge after tsleep asleep. The amplifiers' input bias follows their outputs' mean
+* through two RC sections. It starts at vdd/2, near its running point, because the operating point
+* without signal lies far from it at some seeds. From there 500 ns settles the delays within 0.3 ps.
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 {tsleep} 0 {tsleep+100p} {vdd})
 ren en_drive en 1k
@@ -31,13 +32,13 @@ rsd1 sd1 ind1 {rsource}
 rsd2 sd2 ind2 {rsource}
 
 * LIMITERS
-* Mates joined through x and xm as in the top cell (limiters k and k+8).
-xla1 ina1 xa1 xa2 outa1 en vdd 0 limiter
-xla2 ina2 xa2 xa1 outa2 en vdd 0 limiter
-xlb1 inb1 xb1 xb2 outb1 en vdd 0 limiter
-xlb2 inb2 xb2 xb1 outb2 en vdd 0 limiter
-xld1 ind1 xd1 xd2 outd1 en vdd 0 limiter
-xld2 ind2 xd2 xd1 outd2 en vdd 0 limiter
+* One mate pair (limiters k and k+8 of the top cell) on each source pair.
+xla ina1 ina2 outa1 outa2 en vdd 0 limiter
+xlb inb1 inb2 outb1 outb2 en vdd 0 limiter
+xld ind1 ind2 outd1 outd2 en vdd 0 limiter
+.ic v(xla.fa)={vdd/2} v(xla.fb)={vdd/2} v(xla.ea)={vdd/2} v(xla.eb)={vdd/2}
+.ic v(xlb.fa)={vdd/2} v(xlb.fb)={vdd/2} v(xlb.ea)={vdd/2} v(xlb.eb)={vdd/2}
+.ic v(xld.fa)={vdd/2} v(xld.fb)={vdd/2} v(xld.ea)={vdd/2} v(xld.eb)={vdd/2}
 
 * LOADS
 * 5 fF of wire on each tap, and on each output about 10 fF of combiner pass gates and 8 fF of wire.
@@ -56,7 +57,7 @@ cld2 outd2 0 18f
 
 .control
 save v(en) v(vdd) i(vdd) v(ina1) v(ina2) v(inb1) v(inb2) v(ind1) v(ind2)
-+ v(outa1) v(outb1) v(outd1)
++ v(outa1) v(outa2) v(outb1) v(outd1)
 * A 100 ps step limit gives the delays of a 20 ps limit within 0.5 ps at a third of the time.
 let tstop = tsleep + 6.5*20.04e-9
 tran 10p $&tstop 0 100p
@@ -86,6 +87,10 @@ meas tran ta_ro when v(outa1)=$&vh rise=1 from=$&t0
 meas tran ta_fi when v(ina1)=v(ina2) fall=1 from=$&tm
 let t0 = ta_fi - tp/2
 meas tran ta_fo when v(outa1)=$&vh fall=1 from=$&t0
+let t0 = ta_ri - tp/2
+meas tran ta_mf when v(outa2)=$&vh fall=1 from=$&t0
+let t0 = ta_fi - tp/2
+meas tran ta_mr when v(outa2)=$&vh rise=1 from=$&t0
 meas tran tb_ri when v(inb1)=v(inb2) rise=1 from=$&tm
 let t0 = tb_ri - tp/2
 meas tran tb_ro when v(outb1)=$&vh rise=1 from=$&t0
@@ -105,6 +110,10 @@ let rise65 = (tb_ro - tb_ri)*1e12
 let fall65 = (tb_fo - tb_fi)*1e12
 let rise90 = (td_ro - td_ri)*1e12
 let fall90 = (td_fo - td_fi)*1e12
+
+* MATES
+* Each edge of out_a against its mate's opposite edge at the same crossing.
+let mate_ps = max(abs(ta_mf - ta_ro), abs(ta_mr - ta_fo))*1e12
 
 * SPREAD
 * Larger of the rising and the falling delay differences between the 65 and 90 mV pairs.
@@ -138,6 +147,7 @@ end
 echo "limiter_rise_ps = $&rise_ps"
 echo "limiter_fall_ps = $&fall_ps"
 echo "skew_ps = $&skew_ps"
+echo "mate_ps = $&mate_ps"
 echo "rise65_ps = $&rise65"
 echo "rise90_ps = $&rise90"
 echo "fall65_ps = $&fall65"

@@ -29,23 +29,15 @@ cwire_outn outn 0 10f
 
 * LIMITERS
 * Each limiter runs at its own self-biased operating point, so the taps carry its real input
-* admittance. Mates are joined and the input dividers set as in the top cell.
-xlimiter0 p0 x0 x8 l0 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter1 p1 x1 x9 l1 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter2 p2 x2 x10 l2 vlim vlim 0 limiter
-xlimiter3 p3 x3 x11 l3 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
-xlimiter4 p4 x4 x12 l4 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter5 p5 x5 x13 l5 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter6 p6 x6 x14 l6 vlim vlim 0 limiter
-xlimiter7 p7 x7 x15 l7 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
-xlimiter8 p8 x8 x0 l8 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter9 p9 x9 x1 l9 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter10 p10 x10 x2 l10 vlim vlim 0 limiter
-xlimiter11 p11 x11 x3 l11 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
-xlimiter12 p12 x12 x4 l12 vlim vlim 0 limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter13 p13 x13 x5 l13 vlim vlim 0 limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter14 p14 x14 x6 l14 vlim vlim 0 limiter
-xlimiter15 p15 x15 x7 l15 vlim vlim 0 limiter coupling=5.175 shunt=2.115 bias=326
+* admittance. Mates share a cell and the input dividers are set as in the top cell.
+xlimiter0 p0 p8 l0 l8 vlim vlim 0 limiter coupling=4.026 shunt=2.568 bias=389.4
+xlimiter1 p1 p9 l1 l9 vlim vlim 0 limiter coupling=5.953 shunt=2.272 bias=253.2
+xlimiter2 p2 p10 l2 l10 vlim vlim 0 limiter
+xlimiter3 p3 p11 l3 l11 vlim vlim 0 limiter coupling=5.363 shunt=2.247 bias=292.7
+xlimiter4 p4 p12 l4 l12 vlim vlim 0 limiter coupling=4.026 shunt=2.568 bias=389.4
+xlimiter5 p5 p13 l5 l13 vlim vlim 0 limiter coupling=5.953 shunt=2.272 bias=253.2
+xlimiter6 p6 p14 l6 l14 vlim vlim 0 limiter
+xlimiter7 p7 p15 l7 l15 vlim vlim 0 limiter coupling=5.363 shunt=2.247 bias=292.7
 
 * wire from each tap to its limiter, and pass gates at each limiter output
 cwire_p0 p0 0 5f
@@ -90,8 +82,8 @@ iz3 0 p3 dc 0 ac 0
 
 .save v(xtal_p) v(xtal_n) v(outp) v(outn) v(xppf.q0) v(xppf.q1) v(xppf.q2) v(xppf.q3)
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15)
-.save v(xlimiter0.g) v(xlimiter1.g) v(xlimiter2.g) v(xlimiter3.g) v(xlimiter4.g) v(xlimiter5.g) v(xlimiter6.g) v(xlimiter7.g)
-.save v(xlimiter8.g) v(xlimiter9.g) v(xlimiter10.g) v(xlimiter11.g) v(xlimiter12.g) v(xlimiter13.g) v(xlimiter14.g) v(xlimiter15.g)
+.save v(xlimiter0.ga) v(xlimiter1.ga) v(xlimiter2.ga) v(xlimiter3.ga) v(xlimiter4.ga) v(xlimiter5.ga) v(xlimiter6.ga) v(xlimiter7.ga)
+.save v(xlimiter0.gb) v(xlimiter1.gb) v(xlimiter2.gb) v(xlimiter3.gb) v(xlimiter4.gb) v(xlimiter5.gb) v(xlimiter6.gb) v(xlimiter7.gb)
 
 .control
 set units=degrees
@@ -106,22 +98,22 @@ let tap_err = vector(16) * 0
 let gate_err = vector(16) * 0
 let amp = vector(16) * 0
 let pin = mag(v(xtal_p) - v(xtal_n)) / 2
-let gate_pair0 = v(xlimiter0.g) - v(xlimiter8.g)
-let gate_pair1 = v(xlimiter1.g) - v(xlimiter9.g)
-let gate_pair2 = v(xlimiter2.g) - v(xlimiter10.g)
-let gate_pair3 = v(xlimiter3.g) - v(xlimiter11.g)
-let gate_pair4 = v(xlimiter4.g) - v(xlimiter12.g)
-let gate_pair5 = v(xlimiter5.g) - v(xlimiter13.g)
-let gate_pair6 = v(xlimiter6.g) - v(xlimiter14.g)
-let gate_pair7 = v(xlimiter7.g) - v(xlimiter15.g)
-let gate_pair8 = v(xlimiter8.g) - v(xlimiter0.g)
-let gate_pair9 = v(xlimiter9.g) - v(xlimiter1.g)
-let gate_pair10 = v(xlimiter10.g) - v(xlimiter2.g)
-let gate_pair11 = v(xlimiter11.g) - v(xlimiter3.g)
-let gate_pair12 = v(xlimiter12.g) - v(xlimiter4.g)
-let gate_pair13 = v(xlimiter13.g) - v(xlimiter5.g)
-let gate_pair14 = v(xlimiter14.g) - v(xlimiter6.g)
-let gate_pair15 = v(xlimiter15.g) - v(xlimiter7.g)
+let gate_pair0 = v(xlimiter0.ga) - v(xlimiter0.gb)
+let gate_pair1 = v(xlimiter1.ga) - v(xlimiter1.gb)
+let gate_pair2 = v(xlimiter2.ga) - v(xlimiter2.gb)
+let gate_pair3 = v(xlimiter3.ga) - v(xlimiter3.gb)
+let gate_pair4 = v(xlimiter4.ga) - v(xlimiter4.gb)
+let gate_pair5 = v(xlimiter5.ga) - v(xlimiter5.gb)
+let gate_pair6 = v(xlimiter6.ga) - v(xlimiter6.gb)
+let gate_pair7 = v(xlimiter7.ga) - v(xlimiter7.gb)
+let gate_pair8 = v(xlimiter0.gb) - v(xlimiter0.ga)
+let gate_pair9 = v(xlimiter1.gb) - v(xlimiter1.ga)
+let gate_pair10 = v(xlimiter2.gb) - v(xlimiter2.ga)
+let gate_pair11 = v(xlimiter3.gb) - v(xlimiter3.ga)
+let gate_pair12 = v(xlimiter4.gb) - v(xlimiter4.ga)
+let gate_pair13 = v(xlimiter5.gb) - v(xlimiter5.ga)
+let gate_pair14 = v(xlimiter6.gb) - v(xlimiter6.ga)
+let gate_pair15 = v(xlimiter7.gb) - v(xlimiter7.ga)
 let tap_pair0 = v(p0) - v(p8)
 let tap_pair1 = v(p1) - v(p9)
 let tap_pair2 = v(p2) - v(p10)

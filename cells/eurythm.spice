@@ -26,26 +26,18 @@ xdriver xtal_p xtal_n outp outn nbias pbias vdd vss driver
 xfilter outp outn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vss polyphase
 
 * LIMITERS
-* Mates k and k+8 share their first-stage outputs through x and xm. The input dividers bring every
-* gate to the amplitude of the 45 degree taps (k = 2 mod 4). Their values come from a fit of gate
-* amplitude, gate phase and tap phase on the polyphase bench with the extracted filter at tt, ff_cold
-* and ss_hot, and must be fitted again whenever the filter is redrawn.
-xlimiter0 p0 x0 x8 l0 en vdd vss limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter1 p1 x1 x9 l1 en vdd vss limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter2 p2 x2 x10 l2 en vdd vss limiter
-xlimiter3 p3 x3 x11 l3 en vdd vss limiter coupling=5.175 shunt=2.115 bias=326
-xlimiter4 p4 x4 x12 l4 en vdd vss limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter5 p5 x5 x13 l5 en vdd vss limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter6 p6 x6 x14 l6 en vdd vss limiter
-xlimiter7 p7 x7 x15 l7 en vdd vss limiter coupling=5.175 shunt=2.115 bias=326
-xlimiter8 p8 x8 x0 l8 en vdd vss limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter9 p9 x9 x1 l9 en vdd vss limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter10 p10 x10 x2 l10 en vdd vss limiter
-xlimiter11 p11 x11 x3 l11 en vdd vss limiter coupling=5.175 shunt=2.115 bias=326
-xlimiter12 p12 x12 x4 l12 en vdd vss limiter coupling=3.89 shunt=2.32 bias=451.3
-xlimiter13 p13 x13 x5 l13 en vdd vss limiter coupling=5.76 shunt=2.17 bias=277
-xlimiter14 p14 x14 x6 l14 en vdd vss limiter
-xlimiter15 p15 x15 x7 l15 en vdd vss limiter coupling=5.175 shunt=2.115 bias=326
+* One cell for each mate pair (k and k+8). The input dividers bring every gate to the amplitude
+* of the 45 degree taps (k = 2 mod 4). Their values come from a fit of gate amplitude, gate phase
+* and tap phase on the polyphase bench with the extracted filter at tt, ff_cold and ss_hot, and must
+* be fitted again whenever the filter is redrawn.
+xlimiter0 p0 p8 l0 l8 en vdd vss limiter coupling=4.026 shunt=2.568 bias=389.4
+xlimiter1 p1 p9 l1 l9 en vdd vss limiter coupling=5.953 shunt=2.272 bias=253.2
+xlimiter2 p2 p10 l2 l10 en vdd vss limiter
+xlimiter3 p3 p11 l3 l11 en vdd vss limiter coupling=5.363 shunt=2.247 bias=292.7
+xlimiter4 p4 p12 l4 l12 en vdd vss limiter coupling=4.026 shunt=2.568 bias=389.4
+xlimiter5 p5 p13 l5 l13 en vdd vss limiter coupling=5.953 shunt=2.272 bias=253.2
+xlimiter6 p6 p14 l6 l14 en vdd vss limiter
+xlimiter7 p7 p15 l7 l15 en vdd vss limiter coupling=5.363 shunt=2.247 bias=292.7
 * COMBINER
 xcombiner l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vdd vss combiner
 

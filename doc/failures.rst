@@ -171,11 +171,11 @@ Second stage tripping away from the first
    stage's output is biased, which added about 700 ps and unequal edges. The second stage stays an
    exact copy of the first.
 
-Limiter random edge error (open)
+Limiter random edge error
    The lower first-stage gain divides the second stage's trip offset by only about 8. The limiter
-   bench reads 114 ps sigma on the rising edge and 120 ps on the falling edge at 60 mV, over 20
+   bench read 114 ps sigma on the rising edge and 120 ps on the falling edge at 60 mV, over 20
    seeds at tt (``signoff sim signoff/eurythm.toml limiter --corner tt --samples 20``), against
-   a budget of 22 ps. The attempts so far, each over the same 20 seeds:
+   a budget of 22 ps. The attempts, each over the same 20 seeds:
 
    - A second ac-coupled, self-biased inverter ahead of the gated stage, the gated stage a copy
      of it: 38 and 40 ps, but 123 to 409 ps of rise and fall skew over the corners. The second
@@ -187,18 +187,60 @@ Limiter random edge error (open)
    - A linear second stage into a comparator ac-coupled from both mates: 16 to 66 ps on eight
      seeds at 49 to 100 uA a limiter. The crossing moved only 6 to 10 ps rms, and the comparator's
      offset set the rest (about 20 ps at 100 uA, 40 ps at 49 uA).
+   - The second cut: the first stage as before, then a complementary self-biased differential
+     amplifier between the ac-coupled first-stage outputs of the mates, a swapped copy of it as a
+     balancing load, and en gating only a NAND and the output inverter. 71 and 76 ps at 63.8 uA a
+     limiter, and 48.5 and 50.4 ps once the input dividers kept more of the swing. Its rise and
+     fall errors move in opposite directions across seeds, so the amplifier's own offset sets
+     them: low-threshold pairs of 0.5 and 1.5 um², about 13 mV at its input.
 
-   - The cell now in place: the first stage as before, then a complementary self-biased
-     differential amplifier between the ac-coupled first-stage outputs of the mates, a swapped
-     copy of it as a balancing load, and en gating only a NAND and the output inverter. 71 ps
-     rising and 76 ps falling over the 20 seeds at 63.8 uA a limiter, skew within 24 ps and wake
-     within 3.5 ns at every corner. Its rise and fall errors move in opposite directions across
-     seeds, so the amplifier's own offset sets them, and a larger amplifier loads the first stage
-     and slows the mates' crossing. Its delay also follows the input amplitude (130 ps between 65
-     and 90 mV at tt, against 66 ps for the first cut), which only equal tap amplitudes remove.
+   The cell now holds one mate pair. Both first-stage outputs are ac-coupled into a
+   standard-threshold preamplifier with resistor loads, whose outputs are ac-coupled into two
+   complementary amplifiers, one each way round. Their input bias follows the mean of their own
+   outputs. The structures tried on the way to it are in the next entry. It reads 18.6 and
+   21.4 ps over the 20 seeds, and 16.9 and 18.9 ps over 40 other seeds
+   (``signoff sim signoff/eurythm.toml limiter --corner tt --samples 40 --seed 101``), at 64 uA
+   a limiter.
 
-   Ten seeds of a scratch bench had read 17 to 19 ps for the first of these, and the bench's
-   seeds 11 to 20 were worse, so only the 20 seeds count.
+   Ten seeds of a scratch bench had read 17 to 19 ps for the first of these attempts, and the
+   bench's seeds 11 to 20 were worse, so only the 20 seeds count. The same holds for the cell now
+   in place: its figure on the 20 seeds has moved by up to 1.5 ps with changes that do not touch
+   the decision path, so the margin to 22 ps is thin.
+
+Decision stage for the mate pair
+   Each structure was run on the limiter bench over its 20 seeds at tt. Where an entry gives the
+   share of a stage, it comes from a scratch deck outside the repository that runs pair a of the
+   bench with the same seeds and reads the crossing after every stage.
+
+   - Two amplifiers per mate pair with standard-threshold p inputs beside low-threshold n inputs:
+     the stack balanced at 0.44 V instead of mid-rail, for 7.4 ns of delay and 390 and 1960 ps.
+     Standard p inputs with the second cut's sizes gave 930 ps of skew at tt and starved at
+     ss_cold.
+   - A preamplifier ahead of the second cut's two amplifiers: a standard-threshold nfet pair of
+     4/1 um with 114 kOhm loads read 44.7 and 40.8 ps, because its 3.4 ns load pole delayed it by
+     1.5 ns. With 40 kOhm loads and a 20 kOhm tail (28 uA) it read 31.9 and 27.7 ps at 52 uA a
+     limiter. The amplifiers' offset, about 8 mV at a slope of 0.34 V/ns at their inputs, then set
+     about 22 ps.
+   - Smaller amplifiers with a smaller coupling capacitor read 40 and 43 ps, twice the width
+     27.6 and 30.2 ps, and more preamplifier current (25 and 12.5 kOhm) 31.4 and 33.2 ps. A
+     preamplifier pair twice as wide loaded the first stage through its Miller capacitance and
+     delayed the crossing by 0.56 ns with no gain.
+   - The preamplifier's outputs dc-coupled into the amplifiers: 28.1 and 45.4 ps with the outputs'
+     common mode at 1.2 V. With loads sized for about 1 V the scratch deck read 24.3 and 24.6 ps
+     over 40 other seeds, with 435 ps of mate skew at ss_cold and 0.8 ns more delay.
+   - The amplifiers' inputs biased from the mean of their own outputs through two RC sections:
+     22.2 and 19.9 ps when read 600 ns after the operating point. With no signal the amplifiers
+     are linear inside this loop, and at some seeds its operating point lies tenths of a volt
+     from the running point and settles with a time constant of about 300 ns, so the figures
+     moved with the bench's sleep time. Started at vdd/2, the delays settle within 0.3 ps by
+     500 ns, and the figures read 20.9 and 22.7 ps. A second path from the same filters into
+     the preamplifier's inputs made it worse (45 and 30 ps).
+   - The mate coupling taken out (scratch deck, 40 other seeds): the error before the
+     preamplifier fell from 11 to 4 ps, but the smaller swing left the preamplifier's offset
+     20 ps, for 22 and 25 ps.
+   - The loop with amplifiers of twice the width and a 100 fF coupling capacitor: 18.6 and
+     21.4 ps, the cell now in place. Longer tail devices to save their current lost the gain
+     (19.6 and 23.2 ps on the scratch deck).
 
 Comparator structures for the limiter
    Each of these was run at tt on the limiter bench while the cell above was found.

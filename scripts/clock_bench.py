@@ -25,7 +25,7 @@ FREQUENCY = 49.9e6
 STEP_LIMIT = "200p"
 SETTLE_STEP_LIMIT = "300p"  # asleep only the comparators switch, at the crystal frequency
 TAPS = [f"xdut.xclock.p{k}" for k in range(16)]
-GATES = [f"xdut.xclock.xlimiter{k}.g" for k in range(16)]
+GATES = [f"xdut.xclock.xlimiter{k % 8}.{'ga' if k < 8 else 'gb'}" for k in range(16)]
 HIGH_START = 2 / FREQUENCY  # en high from the start: window after the gated stages' wake
 
 CRYSTAL = """

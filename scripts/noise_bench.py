@@ -65,7 +65,7 @@ LEVELS = {
 FIRST_LEVEL = ["x0_90.", "x45_135.", "x22_112.", "x67_157."]
 SECOND_LEVEL = ["xab.", "xcd."]
 BALANCE = 0.01              # largest difference of an output pair at the balanced point, V
-GATED = ["xn3.", "xn3e.", "xp3.", "xp3e.", "xn4.", "xp4."]   # the gated NAND and its load
+GATED = ["xna3.", "xna3e.", "xpa3.", "xpa3e.", "xna4.", "xpa4."]   # the gated NAND and its load
 
 
 # ARITHMETIC
@@ -293,7 +293,7 @@ def whole_circuit(env, code, title):
 
 
 def comparator(pair):
-    return f"xdut.xclock.xlimiter{pair}.o"
+    return f"xdut.xclock.xlimiter{pair}.oa"
 
 
 def probe():
@@ -409,7 +409,7 @@ def edge_deck(env, tap_level, tap_amplitude):
     period = 1 / FREQUENCY
     inputs = " ".join(f"l{index}" for index in range(2 * PAIRS))
     saves = [f"v(xcombiner.{node})" for pair in LEVELS.values() for node in pair[:2]]
-    saves += ["v(xlimiter0.y)"]
+    saves += ["v(xlimiter0.ya)"]
     return "\n".join([
         env.preamble("limiter pair and combiner edges", OPTIONS),
         "vsupply vdd 0 {vdd}",
@@ -424,8 +424,7 @@ def edge_deck(env, tap_level, tap_amplitude):
         f"rtap8 source8 p8 {TAP_RESISTANCE}",
         "cwire_p0 p0 0 5f",
         "cwire_p8 p8 0 5f",
-        "xlimiter0 p0 x0 x8 l0 en vdd 0 limiter",
-        "xlimiter8 p8 x8 x0 l8 en vdd 0 limiter",
+        "xlimiter0 p0 p8 l0 l8 en vdd 0 limiter",
         *static_inputs(),
         *wires(),
         f"xcombiner {inputs} en clk_out vdd 0 combiner",
@@ -437,9 +436,9 @@ def edge_deck(env, tap_level, tap_amplitude):
         f"write edges.raw {' '.join(saves)}",
         "destroy all",
         "op",
-        "let gated_level = v(xlimiter0.y)",
+        "let gated_level = v(xlimiter0.ya)",
         'echo "gated_level = $&gated_level"',
-        noise_control("v(xlimiter0.y)", "vtap0", FREQUENCY, "gated.raw"),
+        noise_control("v(xlimiter0.ya)", "vtap0", FREQUENCY, "gated.raw"),
         ".endc",
         ".end",
     ])
@@ -563,7 +562,7 @@ def gated_part(env, level, time, trace):
     """The limiter's gated NAND at its operating point, which the comparator holds near its trip."""
     frequency, devices, _ = read_noise(env.folder / "gated.raw")
     groups = grouped(devices, [("gated", "xlimiter0." + prefix) for prefix in GATED] + [("other", "")])
-    rising, falling = edge_slopes(time, trace["v(xlimiter0.y)"], level, 0.1 * env.vdd)
+    rising, falling = edge_slopes(time, trace["v(xlimiter0.ya)"], level, 0.1 * env.vdd)
     return sampled_part(groups["gated"], frequency, FREQUENCY, slope_factor(rising, falling), PAIRS)
 
 

@@ -21,7 +21,7 @@ AWAKE = PERIOD / 2        # enable to the measured period, past the limiters' wa
 STEP_LIMIT = "100p"
 SETTLE_STEP_LIMIT = "300p"
 PHASES = [f"xclock.l{k}" for k in range(16)]
-GATES = [f"xclock.xlimiter{k}.g" for k in range(16)]
+GATES = [f"xclock.xlimiter{k % 8}.{'ga' if k < 8 else 'gb'}" for k in range(16)]
 DRIVEN = {"vdd", "source_p", "source_n", "enable_drive"}  # set by sources, never by .ic
 MODEL = Path(__file__).resolve().parent.parent / "model" / "eurythm_model.sv"
 
