@@ -7,9 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges, spectrum, spur_bench  # noqa: E402
+from scripts import edges, settle, spectrum, spur_bench  # noqa: E402
 from scripts.clock_bench import (ENABLE_AT, TAPS, TARGET_AMPLITUDE, pick_code,  # noqa: E402
-                                 settled_state, whole_deck)
+                                 running_state, settle_asleep, whole_deck)
 from scripts.rawfile import read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
 
@@ -69,8 +69,8 @@ def main():
     # WHOLE CIRCUIT
     code, kick, resistance = pick_code(env, TARGET_AMPLITUDE)
     print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm")
-    state, current, gate_drift = settled_state(env, code, kick)
-    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
+    state, current, gate_drift = running_state(settle_asleep(env, code, kick))
+    initial = settle.initial_conditions(state)
     period = spur_bench.PERIOD
     length = ENABLE_AT + (WAKE + PERIODS + 1.2) * period
     probes = "v(clk_out) v(xtal_p) v(xtal_n) v(en) " + " ".join(f"v({name})" for name in TAPS)

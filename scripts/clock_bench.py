@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges, spectrum  # noqa: E402
+from scripts import edges, settle, spectrum  # noqa: E402
 from scripts.detector_levels import detector_levels  # noqa: E402
 from scripts.rawfile import read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
@@ -25,7 +25,8 @@ FREQUENCY = 49.9e6
 STEP_LIMIT = "200p"
 SETTLE_STEP_LIMIT = "300p"  # asleep only the comparators switch, at the crystal frequency
 TAPS = [f"xdut.xclock.p{k}" for k in range(16)]
-GATES = [f"xdut.xclock.xlimiter{k}.g" for k in range(16)]
+# Driven by sources, or inside the motional arm that the kick sets, so never set by .ic.
+LEFT_OUT = {"vdd", "xarm", "xmid", "enable_drive"} | {f"gm{bit}_drive" for bit in range(4)}
 HIGH_START = 2 / FREQUENCY  # en high from the start: window after the gated stages' wake
 
 CRYSTAL = """
@@ -159,38 +160,25 @@ def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="e
     ])
 
 
-def settled_state(env, code, kick):
-    """Run the whole circuit asleep, and return its node voltages at a crystal zero crossing.
+def settle_asleep(env, code, kick):
+    """Run the whole circuit asleep for SETTLE_LENGTH, and return its last crystal periods."""
+    start = SETTLE_LENGTH - 3.5 / FREQUENCY
+    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
+                                 enable="low", step=SETTLE_STEP_LIMIT))
+    return read_raw(env.folder / "settle.raw")
+
+
+def running_state(data):
+    """Node voltages, motional current and gate drift at the settling run's last crystal crossing.
 
     The crossing of the pins' differential voltage is where the motional current
     peaks and the motional capacitor is near 0 V, the state that an operating
     point with the kick current reproduces.
     """
-    start = SETTLE_LENGTH - 3.5 / FREQUENCY
-    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
-                                 enable="low", step=SETTLE_STEP_LIMIT))
-    data = read_raw(env.folder / "settle.raw")
-    time, keep = unique_time(data["time"])
-    differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
-    reference = edges.reference_crossings(time, differential)
+    time, keep, reference = settle.crystal_crossings(data)
     moment = reference[-1]
-
-    state = {}
-    for name, values in data.items():
-        if not name.startswith("v(") or "#" in name or name in ("v(xarm)", "v(xmid)"):
-            continue
-        if "_drive" in name or name == "v(vdd)":
-            continue
-        state[name[2:-1]] = float(np.interp(moment, time, values[keep]))
-    current = float(np.interp(moment, time, data["i(lmotional)"][keep]))
-
-    missing = [name for name in GATES if f"v({name})" not in data]
-    if missing:
-        raise edges.MeasurementError(f"the settling run lacks the limiter gates {missing}")
-    if len(reference) < 3:
-        raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
-    _, drift = edges.last_drift(time, {name: data[f"v({name})"][keep] for name in GATES},
-                                reference)
+    state, drift = settle.settled_state(data, moment, LEFT_OUT, "xdut.xclock.")
+    current = float(np.interp(moment, time, settle.trace(data, "i(lmotional)", keep)))
     return state, current, drift
 
 
@@ -211,8 +199,7 @@ def main():
     print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm"
           f" at {amplitude:.3f} V peak differential")
 
-    state, current, gate_drift = settled_state(env, code, kick)
-    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
+    state, current, gate_drift = running_state(settle_asleep(env, code, kick))
 
     period = 1 / FREQUENCY
     probes = ["v(clk_out)", "v(xtal_p)", "v(xtal_n)", "v(en)", "i(vsupply)"]
@@ -224,7 +211,7 @@ def main():
         length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
         enable = "edge"
     env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), "clock.raw",
-                                initial, enable))
+                                settle.initial_conditions(state), enable))
     data = read_raw(env.folder / "clock.raw")
     time, keep = unique_time(data["time"])
     trace = {name: values[keep] for name, values in data.items()}

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges, spectrum  # noqa: E402
+from scripts import edges, settle, spectrum  # noqa: E402
 from scripts.rawfile import SpiceOutputError, read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
 
@@ -21,7 +21,6 @@ AWAKE = PERIOD / 2        # enable to the measured period, past the limiters' wa
 STEP_LIMIT = "100p"
 SETTLE_STEP_LIMIT = "300p"
 PHASES = [f"xclock.l{k}" for k in range(16)]
-GATES = [f"xclock.xlimiter{k}.g" for k in range(16)]
 DRIVEN = {"vdd", "source_p", "source_n", "enable_drive"}  # set by sources, never by .ic
 MODEL = Path(__file__).resolve().parent.parent / "model" / "eurythm_model.sv"
 
@@ -68,31 +67,12 @@ def settle_deck(env):
 
 
 def settled_state(data):
-    """Node voltages at the end of the settling run, and the limiter gates' drift.
-
-    The drift is the change of each gate's cycle mean over the last two whole
-    crystal periods of the run.
-    """
-    time, keep = unique_time(data["time"])
+    """Node voltages at the end of the settling run, and the limiter gates' drift."""
+    time, _ = settle.run_time(data)
     if abs(time[-1] - SETTLE) > 1e-12:
         raise edges.MeasurementError(
             f"the settling run ends at {time[-1]:.6e} s, not at {SETTLE:.6e} s")
-    missing = [name for name in GATES + ["xtal_p", "xtal_n"] if f"v({name})" not in data]
-    if missing:
-        raise edges.MeasurementError(f"the settling run lacks {missing}")
-
-    reference = edges.reference_crossings(time, (data["v(xtal_p)"] - data["v(xtal_n)"])[keep])
-    if reference.size < 3:
-        raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
-    _, drift = edges.last_drift(time, {name: data[f"v({name})"][keep] for name in GATES},
-                                reference)
-
-    state = {}
-    for name, values in data.items():
-        if not name.startswith("v(") or "#" in name or name[2:-1] in DRIVEN:
-            continue
-        state[name[2:-1]] = float(values[-1])
-    return state, drift
+    return settle.settled_state(data, time[-1], DRIVEN, "xclock.")
 
 
 def awake_deck(env, state):
@@ -103,10 +83,9 @@ def awake_deck(env, state):
     stop = AWAKE + 1.125 * PERIOD
     probes = " ".join(["v(xtal_p)", "v(xtal_n)", "v(en)", "v(clk_out)"]
                       + [f"v({name})" for name in PHASES])
-    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
     return "\n".join([
         clock_path(env, "clock path waking at the release amplitude",
-                   f"pwl(0 0 100p {env.vdd})", initial),
+                   f"pwl(0 0 100p {env.vdd})", settle.initial_conditions(state)),
         f".tran 50p {stop} 0 {STEP_LIMIT}",
         ".control",
         "set filetype=ascii",

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from scripts import clock_bench, settle
 from scripts.clock_bench import arm_resistance
 from scripts.edges import MeasurementError
 from scripts.rawfile import unique_time
@@ -45,3 +46,31 @@ def test_repeated_time_points_are_dropped():
     time, keep = unique_time(np.array([0.0, 1.0, 1.0, 2.0]))
     assert list(time) == [0.0, 1.0, 2.0]
     assert list(keep) == [True, True, False, True]
+
+
+def asleep(delay=0.37 * PERIOD, periods=3.5, end=50 * PERIOD):
+    """Settling run of the whole circuit: pins crossing zero at whole periods plus delay.
+
+    The motional current leads the pins by a quarter period, and the node clock reads
+    the time in crystal periods.
+    """
+    time = np.linspace(end - periods * PERIOD, end, int(periods * 400) + 1)
+    phase = 2 * np.pi * (time - delay) / PERIOD
+    data = {"time": time, "v(xtal_p)": 1.0 + 0.4 * np.sin(phase),
+            "v(xtal_n)": 1.0 - 0.4 * np.sin(phase), "v(clock)": time / PERIOD,
+            "i(lmotional)": 1e-3 * np.cos(phase),
+            "v(vdd)": np.full(time.size, 1.8), "v(xarm)": np.sin(phase),
+            "v(gm2_drive)": np.full(time.size, 1.8), "v(gm2)": np.full(time.size, 1.8),
+            "v(enable_drive)": np.zeros(time.size)}
+    for index, name in enumerate(settle.limiter_gates("xdut.xclock.")):
+        data[f"v({name})"] = 0.9 + index * 1e-6 * (time - end) / PERIOD
+    return data
+
+
+def test_running_state_at_the_last_crossing():
+    state, current, drift = clock_bench.running_state(asleep())
+    assert state["clock"] == pytest.approx(49.37, abs=1e-5)
+    assert current == pytest.approx(1e-3, rel=1e-4)
+    assert drift == pytest.approx(15e-6, rel=1e-6)
+    assert "gm2" in state
+    assert not set(state) & {"vdd", "xarm", "gm2_drive", "enable_drive"}

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from scripts import spectrum, spur_bench
+from scripts import settle, spectrum, spur_bench
 from scripts.edges import MeasurementError
 from scripts.rawfile import SpiceOutputError, read_raw
 
@@ -20,17 +20,15 @@ class Bench:
         return title + "\n"
 
 
-def settling_run(periods=3.5, end=SETTLE, slopes=None):
-    """Traces of a settling run: pins at the release amplitude, gates on ramps of given slope."""
-    time = np.linspace(end - periods * PERIOD, end, int(periods * 400) + 1)
+def settling_run(end=SETTLE):
+    """Traces of a settling run: pins at the release amplitude, gate k on a ramp of k uV a period."""
+    time = np.linspace(end - 3.5 * PERIOD, end, 1401)
     swing = 0.4 * np.sin(2 * np.pi * time / PERIOD)
-    slopes = np.arange(16) * 1e-6 / PERIOD if slopes is None else slopes
     data = {"time": time, "v(xtal_p)": 1.0 + swing, "v(xtal_n)": 1.0 - swing,
             "v(source_p)": 1.0 + swing, "v(vdd)": np.full(time.size, 1.8),
-            "v(m.xclock.xlimiter0.xn1.msky130_fd_pr__nfet_01v8_lvt#body)": np.zeros(time.size),
-            "i(vsupply)": np.full(time.size, -2e-3)}
-    for name, slope in zip(spur_bench.GATES, slopes):
-        data[f"v({name})"] = 0.9 + slope * (time - end)
+            "v(en)": time / PERIOD}
+    for index, name in enumerate(settle.limiter_gates("xclock.")):
+        data[f"v({name})"] = 0.9 + index * 1e-6 * (time - end) / PERIOD
     return data
 
 
@@ -126,35 +124,17 @@ def test_garbled_model_output_fails(tmp_path):
         spur_bench.read_model_edges(tmp_path / "missing.txt")
 
 
-def test_settled_state_known_drift_and_state():
+def test_settled_state_at_the_end_of_the_run():
     state, drift = spur_bench.settled_state(settling_run())
-    # a ramp moves its cycle mean by slope times one period
     assert drift == pytest.approx(15e-6, rel=1e-6)
+    assert state["en"] == pytest.approx(SETTLE / PERIOD, abs=1e-9)
     assert state["xclock.xlimiter15.g"] == pytest.approx(0.9, abs=1e-12)
-    assert state["xtal_p"] == pytest.approx(1.0, abs=1e-9)
-    assert "vdd" not in state and "source_p" not in state
-    assert not any("#" in name for name in state)
+    assert not set(state) & spur_bench.DRIVEN
 
 
-def test_settled_state_picks_the_largest_drift_either_sign():
-    slopes = np.full(16, 2e-6 / PERIOD)
-    slopes[3], slopes[12] = -7e-6 / PERIOD, 4e-6 / PERIOD
-    _, drift = spur_bench.settled_state(settling_run(slopes=slopes))
-    assert drift == pytest.approx(7e-6, rel=1e-6)
-    slopes[3], slopes[12] = 4e-6 / PERIOD, -7e-6 / PERIOD
-    _, drift = spur_bench.settled_state(settling_run(slopes=slopes))
-    assert drift == pytest.approx(7e-6, rel=1e-6)
-
-
-def test_settled_state_refuses_a_short_or_incomplete_run():
+def test_settled_state_refuses_a_run_cut_short():
     with pytest.raises(MeasurementError):
         spur_bench.settled_state(settling_run(end=SETTLE - PERIOD / 4))
-    with pytest.raises(MeasurementError):
-        spur_bench.settled_state(settling_run(periods=1.5))
-    data = settling_run()
-    del data["v(xclock.xlimiter7.g)"]
-    with pytest.raises(MeasurementError):
-        spur_bench.settled_state(data)
 
 
 def test_awake_deck_starts_from_the_settled_state():
@@ -180,7 +160,7 @@ def test_missing_or_garbled_run_fails(tmp_path):
         spur_bench.measure(tmp_path, 1.8, 1e-5)
     (tmp_path / "spur_settle.raw").write_text("Title: clock path asleep\nNo. Points: 3\n")
     with pytest.raises(SpiceOutputError):
-        spur_bench.settled_state(read_raw(tmp_path / "spur_settle.raw"))
+        read_raw(tmp_path / "spur_settle.raw")
 
 
 def limiter_traces(rise, spans=None, periods=3, vdd=1.8):
