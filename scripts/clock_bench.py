@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges, settle, spectrum  # noqa: E402
+from scripts import block_supply, edges, settle, spectrum  # noqa: E402
 from scripts.detector_levels import detector_levels  # noqa: E402
 from scripts.rawfile import read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
@@ -60,12 +60,13 @@ xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver
 xlimiter_ref xtal_p ref_clk vdd 0 limiter_ref"""
 
 # The top cell behind its enable's source resistance, with the loads on its outputs.
-TOP_CELL = """renable enable_drive en 1k
-xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 eurythm
+TOP_CELL_TEMPLATE = """renable enable_drive en 1k
+xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 {cell}
 cclock clk_out 0 50f
 ctrip trip 0 5f
 cover over 0 5f
 cref ref_clk 0 5f"""
+TOP_CELL = TOP_CELL_TEMPLATE.format(cell="eurythm")
 
 
 def code_sources(code, vdd):
@@ -136,19 +137,21 @@ def pick_code(env, target):
 
 
 def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="edge",
-               step=STEP_LIMIT):
+               step=STEP_LIMIT, metered=None):
     edge = {
         "edge": f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})",
         "low": "0",
         "high": f"{env.vdd}",
     }[enable]
+    # The metered copy draws each block's supply through a 0 V source of its own.
+    top = [metered.text, TOP_CELL_TEMPLATE.format(cell=metered.name)] if metered else [TOP_CELL]
     return "\n".join([
         env.preamble(f"whole circuit at code {code}"),
         "vsupply vdd 0 {vdd}",
         CRYSTAL.format(kick=kick),
         code_sources(code, env.vdd),
         f"venable enable_drive 0 {edge}",
-        TOP_CELL,
+        *top,
         initial,
         f".tran 50p {length} {start} {step}",
         ".control",
@@ -182,6 +185,13 @@ def running_state(data):
     return state, current, drift
 
 
+def sleep_current(data):
+    """Mean supply current of the settling run over its whole crystal periods, in amperes."""
+    time, keep, reference = settle.crystal_crossings(data)
+    supply = -settle.trace(data, "i(vsupply)", keep)
+    return edges.mean_between(time, supply, reference[0], reference[-1])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--over-ratio", type=float,
@@ -190,6 +200,9 @@ def main():
     options = parser.parse_args()
 
     env = Environment()
+    metered = block_supply.metered_copy((env.root / "cells" / "eurythm.spice").read_text())
+    meters = {f"i(v.xdut.{source})": block for source, block in metered.meters.items()}
+
     amplitude = TARGET_AMPLITUDE
     if options.over_ratio:
         levels = detector_levels(env)
@@ -199,11 +212,14 @@ def main():
     print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm"
           f" at {amplitude:.3f} V peak differential")
 
-    state, current, gate_drift = running_state(settle_asleep(env, code, kick))
+    asleep = settle_asleep(env, code, kick)
+    state, current, gate_drift = running_state(asleep)
+    sleep = sleep_current(asleep)
 
     period = 1 / FREQUENCY
     probes = ["v(clk_out)", "v(xtal_p)", "v(xtal_n)", "v(en)", "i(vsupply)"]
     probes += [f"v({name})" for name in TAPS]
+    probes += list(meters)
     if options.over_ratio:
         length = HIGH_START + (edges.WINDOW_PERIODS + 1.2) * period
         enable = "high"
@@ -211,7 +227,7 @@ def main():
         length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
         enable = "edge"
     env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), "clock.raw",
-                                settle.initial_conditions(state), enable))
+                                settle.initial_conditions(state), enable, metered=metered))
     data = read_raw(env.folder / "clock.raw")
     time, keep = unique_time(data["time"])
     trace = {name: values[keep] for name, values in data.items()}
@@ -232,6 +248,7 @@ def main():
               for first, second in zip(reference[:-1], reference[1:])]
     taps = {name: edges.amplitude(time, trace[f"v({name})"], low, high) for name in TAPS}
     weakest, tap_amplitude = edges.smallest(taps)
+    blocks = block_supply.block_currents(time, -trace["i(vsupply)"], trace, meters, low, high)
 
     for count in result["edges"]:
         print(f"edges = {count}")
@@ -240,6 +257,9 @@ def main():
     print(f"csr_db = {csr:.3f}")
     print(f"runts = {result['runts']}")
     print(f"idd_ma = {result['idd_ma']:.4f}")
+    for block, supply in blocks.items():
+        print(f"idd_{block}_ua = {1e6 * supply:.2f}")
+    print(f"idd_sleep_ma = {1e3 * sleep:.4f}")
     if not options.over_ratio:
         print(f"settle_ns = {result['settle_ns']:.2f}")
         print(f"early_edges = {result['early_edges']}")
