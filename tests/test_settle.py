@@ -7,6 +7,7 @@ from scripts.edges import MeasurementError
 PERIOD = 1 / 49.9e6
 END = 20 * PERIOD
 PREFIX = "xclock."
+GATES = settle.limiter_gates(PREFIX)
 
 
 def settling_run(periods=3.5, end=END, slopes=None, prefix=PREFIX, delay=0.0):
@@ -31,7 +32,7 @@ def settling_run(periods=3.5, end=END, slopes=None, prefix=PREFIX, delay=0.0):
 def test_limiter_gates_below_the_prefix():
     gates = settle.limiter_gates("xdut.xclock.")
     assert len(set(gates)) == 16
-    assert "xdut.xclock.xlimiter0.g" in gates and "xdut.xclock.xlimiter15.g" in gates
+    assert gates == ["xdut.xclock." + name for name in settle.limiter_gates("")]
     assert all(name.startswith("xdut.xclock.xlimiter") for name in gates)
 
 
@@ -41,7 +42,7 @@ def test_known_state_and_drift():
     # a ramp moves its cycle mean by slope times one period
     assert drift == pytest.approx(15e-6, rel=1e-6)
     assert state["clock"] == pytest.approx(moment / PERIOD, abs=1e-9)
-    assert state["xclock.xlimiter15.g"] == pytest.approx(0.9 - 15e-6 * 0.3, abs=1e-12)
+    assert state[GATES[15]] == pytest.approx(0.9 - 15e-6 * 0.3, abs=1e-12)
     assert state["xtal_p"] == pytest.approx(1.0 + 0.4 * np.sin(-0.6 * np.pi), abs=1e-5)
     assert "vdd" not in state and "source_p" not in state
     assert not any("#" in name for name in state)
@@ -52,7 +53,7 @@ def test_state_at_the_last_point():
     data = settling_run()
     state, _ = settle.settled_state(data, data["time"][-1], set(), PREFIX)
     assert state["clock"] == pytest.approx(20.0, abs=1e-9)
-    assert state["xclock.xlimiter9.g"] == pytest.approx(0.9, abs=1e-12)
+    assert state[GATES[9]] == pytest.approx(0.9, abs=1e-12)
     assert state["vdd"] == pytest.approx(1.8)
 
 
@@ -68,7 +69,7 @@ def test_largest_drift_either_sign_and_order():
 
 def test_missing_gate_fails():
     data = settling_run()
-    del data["v(xclock.xlimiter7.g)"]
+    del data[f"v({GATES[7]})"]
     with pytest.raises(MeasurementError):
         settle.settled_state(data, END, set(), PREFIX)
     with pytest.raises(MeasurementError):
@@ -84,7 +85,7 @@ def test_too_few_crossings_fail(periods):
 
 def test_garbled_run_fails():
     data = settling_run()
-    data["v(xclock.xlimiter4.g)"][300] = np.nan
+    data[f"v({GATES[4]})"][300] = np.nan
     with pytest.raises(MeasurementError):
         settle.settled_state(data, END, set(), PREFIX)
 

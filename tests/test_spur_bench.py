@@ -128,7 +128,7 @@ def test_settled_state_at_the_end_of_the_run():
     state, drift = spur_bench.settled_state(settling_run())
     assert drift == pytest.approx(15e-6, rel=1e-6)
     assert state["en"] == pytest.approx(SETTLE / PERIOD, abs=1e-9)
-    assert state["xclock.xlimiter15.g"] == pytest.approx(0.9, abs=1e-12)
+    assert state[settle.limiter_gates("xclock.")[15]] == pytest.approx(0.9, abs=1e-12)
     assert not set(state) & spur_bench.DRIVEN
 
 
