@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges, spectrum  # noqa: E402
+from scripts import block_supply, edges, settle, spectrum  # noqa: E402
 from scripts.detector_levels import detector_levels  # noqa: E402
 from scripts.rawfile import read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
@@ -25,7 +25,8 @@ FREQUENCY = 49.9e6
 STEP_LIMIT = "200p"
 SETTLE_STEP_LIMIT = "300p"  # asleep only the comparators switch, at the crystal frequency
 TAPS = [f"xdut.xclock.p{k}" for k in range(16)]
-GATES = [f"xdut.xclock.xlimiter{k % 8}.{'ga' if k < 8 else 'gb'}" for k in range(16)]
+# Driven by sources, or inside the motional arm that the kick sets, so never set by .ic.
+LEFT_OUT = {"vdd", "xarm", "xmid", "enable_drive"} | {f"gm{bit}_drive" for bit in range(4)}
 HIGH_START = 2 / FREQUENCY  # en high from the start: window after the gated stages' wake
 
 CRYSTAL = """
@@ -59,12 +60,13 @@ xdriver xtal_p xtal_n outp outn nbias pbias vdd 0 driver
 xlimiter_ref xtal_p ref_clk vdd 0 limiter_ref"""
 
 # The top cell behind its enable's source resistance, with the loads on its outputs.
-TOP_CELL = """renable enable_drive en 1k
-xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 eurythm
+TOP_CELL_TEMPLATE = """renable enable_drive en 1k
+xdut xtal_p xtal_n en gm3 gm2 gm1 gm0 trip over ref_clk clk_out vdd 0 {cell}
 cclock clk_out 0 50f
 ctrip trip 0 5f
 cover over 0 5f
 cref ref_clk 0 5f"""
+TOP_CELL = TOP_CELL_TEMPLATE.format(cell="eurythm")
 
 
 def code_sources(code, vdd):
@@ -135,19 +137,21 @@ def pick_code(env, target):
 
 
 def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="edge",
-               step=STEP_LIMIT):
+               step=STEP_LIMIT, metered=None):
     edge = {
         "edge": f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {env.vdd})",
         "low": "0",
         "high": f"{env.vdd}",
     }[enable]
+    # The metered copy draws each block's supply through a 0 V source of its own.
+    top = [metered.text, TOP_CELL_TEMPLATE.format(cell=metered.name)] if metered else [TOP_CELL]
     return "\n".join([
         env.preamble(f"whole circuit at code {code}"),
         "vsupply vdd 0 {vdd}",
         CRYSTAL.format(kick=kick),
         code_sources(code, env.vdd),
         f"venable enable_drive 0 {edge}",
-        TOP_CELL,
+        *top,
         initial,
         f".tran 50p {length} {start} {step}",
         ".control",
@@ -159,39 +163,34 @@ def whole_deck(env, code, kick, length, start, saves, raw, initial="", enable="e
     ])
 
 
-def settled_state(env, code, kick):
-    """Run the whole circuit asleep, and return its node voltages at a crystal zero crossing.
+def settle_asleep(env, code, kick):
+    """Run the whole circuit asleep for SETTLE_LENGTH, and return its last crystal periods."""
+    start = SETTLE_LENGTH - 3.5 / FREQUENCY
+    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
+                                 settle.loop_start("xdut.xclock.", env.vdd), enable="low",
+                                 step=SETTLE_STEP_LIMIT))
+    return read_raw(env.folder / "settle.raw")
+
+
+def running_state(data):
+    """Node voltages, motional current and gate drift at the settling run's last crystal crossing.
 
     The crossing of the pins' differential voltage is where the motional current
     peaks and the motional capacitor is near 0 V, the state that an operating
     point with the kick current reproduces.
     """
-    start = SETTLE_LENGTH - 3.5 / FREQUENCY
-    env.run("settle", whole_deck(env, code, kick, SETTLE_LENGTH, start, "all", "settle.raw",
-                                 enable="low", step=SETTLE_STEP_LIMIT))
-    data = read_raw(env.folder / "settle.raw")
-    time, keep = unique_time(data["time"])
-    differential = (data["v(xtal_p)"] - data["v(xtal_n)"])[keep]
-    reference = edges.reference_crossings(time, differential)
+    time, keep, reference = settle.crystal_crossings(data)
     moment = reference[-1]
-
-    state = {}
-    for name, values in data.items():
-        if not name.startswith("v(") or "#" in name or name in ("v(xarm)", "v(xmid)"):
-            continue
-        if "_drive" in name or name == "v(vdd)":
-            continue
-        state[name[2:-1]] = float(np.interp(moment, time, values[keep]))
-    current = float(np.interp(moment, time, data["i(lmotional)"][keep]))
-
-    missing = [name for name in GATES if f"v({name})" not in data]
-    if missing:
-        raise edges.MeasurementError(f"the settling run lacks the limiter gates {missing}")
-    if len(reference) < 3:
-        raise edges.MeasurementError("the settling run kept fewer than two crystal periods")
-    _, drift = edges.last_drift(time, {name: data[f"v({name})"][keep] for name in GATES},
-                                reference)
+    state, drift = settle.settled_state(data, moment, LEFT_OUT, "xdut.xclock.")
+    current = float(np.interp(moment, time, settle.trace(data, "i(lmotional)", keep)))
     return state, current, drift
+
+
+def sleep_current(data):
+    """Mean supply current of the settling run over its whole crystal periods, in amperes."""
+    time, keep, reference = settle.crystal_crossings(data)
+    supply = -settle.trace(data, "i(vsupply)", keep)
+    return edges.mean_between(time, supply, reference[0], reference[-1])
 
 
 def main():
@@ -202,6 +201,9 @@ def main():
     options = parser.parse_args()
 
     env = Environment()
+    metered = block_supply.metered_copy((env.root / "cells" / "eurythm.spice").read_text())
+    meters = {f"i(v.xdut.{source})": block for source, block in metered.meters.items()}
+
     amplitude = TARGET_AMPLITUDE
     if options.over_ratio:
         levels = detector_levels(env)
@@ -211,12 +213,14 @@ def main():
     print(f"code {code} held: large-signal Rneg {resistance:.1f} ohm"
           f" at {amplitude:.3f} V peak differential")
 
-    state, current, gate_drift = settled_state(env, code, kick)
-    initial = "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(state.items()))
+    asleep = settle_asleep(env, code, kick)
+    state, current, gate_drift = running_state(asleep)
+    sleep = sleep_current(asleep)
 
     period = 1 / FREQUENCY
     probes = ["v(clk_out)", "v(xtal_p)", "v(xtal_n)", "v(en)", "i(vsupply)"]
     probes += [f"v({name})" for name in TAPS]
+    probes += list(meters)
     if options.over_ratio:
         length = HIGH_START + (edges.WINDOW_PERIODS + 1.2) * period
         enable = "high"
@@ -224,7 +228,7 @@ def main():
         length = ENABLE_AT + edges.WINDOW_DELAY + (edges.WINDOW_PERIODS + 1.2) * period
         enable = "edge"
     env.run("clock", whole_deck(env, code, current, length, 0, " ".join(probes), "clock.raw",
-                                initial, enable))
+                                settle.initial_conditions(state), enable, metered=metered))
     data = read_raw(env.folder / "clock.raw")
     time, keep = unique_time(data["time"])
     trace = {name: values[keep] for name, values in data.items()}
@@ -245,6 +249,7 @@ def main():
               for first, second in zip(reference[:-1], reference[1:])]
     taps = {name: edges.amplitude(time, trace[f"v({name})"], low, high) for name in TAPS}
     weakest, tap_amplitude = edges.smallest(taps)
+    blocks = block_supply.block_currents(time, -trace["i(vsupply)"], trace, meters, low, high)
 
     for count in result["edges"]:
         print(f"edges = {count}")
@@ -253,6 +258,9 @@ def main():
     print(f"csr_db = {csr:.3f}")
     print(f"runts = {result['runts']}")
     print(f"idd_ma = {result['idd_ma']:.4f}")
+    for block, supply in blocks.items():
+        print(f"idd_{block}_ua = {1e6 * supply:.2f}")
+    print(f"idd_sleep_ma = {1e3 * sleep:.4f}")
     if not options.over_ratio:
         print(f"settle_ns = {result['settle_ns']:.2f}")
         print(f"early_edges = {result['early_edges']}")
