@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before the blocks were designed. The first review (DR-1 to DR-12)
 worked concrete cases through the architecture by hand, and the plan was changed to fix them. A
 second reading of the plan and the specification (SR-1 to SR-3) found three more cases, and a
-review of the first landing (RV-1 to RV-12) found twelve. Each line
+review of the first landing (RV-1 to RV-12) found twelve. The drawn core and its revised plan
+were reviewed next (RV-13 to RV-24), and the mate-pair limiter that answers RV-13 and RV-14 was
+reviewed on its own (LR-1 to LR-6). Each line
 below gives the failing case in short, its severity, the fix, and the test or run that covers it
 now. Where nothing covers it yet, the line says so, and the part is on the pending list
 (signoff/pending).
@@ -165,15 +167,13 @@ measured (RV-1 to RV-12).
      - The gated stage's trip offset is divided only by the first stage's gain of about 8, so the
        limiter's random edge error is about 110 ps against 22 ps.
      - high
-     - Still open. A second self-biased gain stage gave 38 ps with up to 409 ps of rise and fall
-       skew, because a self-biased stage that clips holds the mean of its output rather than its
-       trip. The limiter now compares the ac-coupled first-stage outputs of the mates in a
-       self-biased differential amplifier, for 71 and 76 ps at 64 uA a limiter, and 48.5 and
-       50.4 ps with the input divider of RV-2, whose larger coupling capacitor keeps more of the
-       swing. The attempts are in the failure notes.
-     - limiter bench, own rows limiter_rise_sigma and limiter_fall_sigma (20 seeds at tt, 48.5
-       and 50.4 ps against 114 and 120 for the first cut), and the spur row (spur bench, 20
-       seeds, 18.8 to 26.8 dB). All are on the pending list.
+     - A second self-biased gain stage gave 38 ps with up to 409 ps of rise and fall skew,
+       because a self-biased stage that clips holds the mean of its output rather than its trip.
+       The second cut compared the ac-coupled first-stage outputs of the mates in a self-biased
+       differential amplifier (48.5 and 50.4 ps). The mate-pair cell of RV-13 and RV-14 closes
+       it. The attempts are in the failure notes.
+     - limiter bench, own rows limiter_rise_sigma and limiter_fall_sigma (20 seeds at tt, 18.6
+       and 21.4 ps against 114 and 120 for the first cut), and the spur row (see RV-13).
    * - RV-2
      - The clock bench's own edges give 23.8 dB of carrier-to-spur ratio at ss_cold, with the tap
        pairs erring by up to 58 ps in a pattern that repeats twice per period.
@@ -271,3 +271,166 @@ measured (RV-1 to RV-12).
      - low
      - The clock, clock_high and spur benches list gate_drift_mv in as_printed.
      - CI's own run.
+
+Review of the drawn core
+------------------------
+
+Read from the netlists and from the sign-off run of the drawn core (RV-13 to RV-19), then from a
+review of the revised plan (RV-20 to RV-24). The limiter's cases (RV-13, RV-14, RV-17, RV-18,
+RV-19 and RV-22) are answered by the mate-pair limiter. The driver, the third harmonic and the
+floorplan (RV-15, RV-16, RV-20, RV-21, RV-23) are the next work and stay open. Figures are
+``signoff sim signoff/eurythm.toml BENCH`` at the corner given, polyphase core extracted, every
+other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-13
+     - The decision amplifier's inputs are low-threshold pairs of 0.5 and 1.5 um², about 13 mV
+       at its input, for 48.5 and 50.4 ps of random edge error and a spur ratio of 18.8 dB at the
+       worst seed.
+     - high
+     - A standard-threshold preamplifier (nfet 4/1 um, 2.4 mV across the pair) between the
+       ac-coupled first-stage outputs and the amplifiers, which now see about 0.34 V/ns instead
+       of the first stage's 0.18 V/ns. The amplifiers are twice as wide, and their input bias
+       follows the mean of their own outputs. Standard-threshold p inputs in the complementary
+       amplifier starve at ss_cold, as the review expected.
+     - limiter bench (limiter_rise_sigma and limiter_fall_sigma: 18.6 and 21.4 ps over the 20
+       seeds at tt, 16.9 and 18.9 ps over 40 other seeds), spur bench (spur row, SPURFIG).
+       At ss_cold the same 20 seeds read 32.3 and 52.2 ps, which no row holds (LR-3).
+   * - RV-14
+     - Four amplifiers per mate pair make two distinct signals.
+     - medium
+     - One cell per mate pair, one pair of amplifier inputs, two amplifiers each the other's
+       balanced load, each output driving one NAND.
+     - limiter bench (own row limiter_mates, 55.8 to 82.9 ps at the four corners against 125)
+       and the planted fault limiter_mate_inputs, in which the second amplifier reads its inputs
+       the same way round as the first (mate 10.4 ns at tt).
+   * - RV-15
+     - The third harmonic at the top of the window sets clock_high's lines at 6 and 10 times the
+       crystal frequency.
+     - high
+     - Open: it is the driver's and the pins' work, not the limiter's.
+     - systematic_spur_high, on the pending list with its cause.
+   * - RV-16
+     - The drawn filter's wiring cuts the smallest taps to 34 mV.
+     - high
+     - Open: a new floorplan.
+     - tap_amplitude, on the pending list.
+   * - RV-17
+     - The delay follows the gate amplitude, and the dividers balance the tap classes at one RC
+       corner.
+     - medium
+     - The preamplifier's gain lowers the amplitude dependence (spread_ps between the 65 and 90 mV
+       pairs is 86 to 128 ps, against 120 to 185 ps before). The new limiter loads its first
+       stages differently, so the dividers were fitted again for equal gate amplitude and phase at
+       tt, ff_cold and ss_hot (gate phases within 0.10 to 0.18 degree at every corner).
+     - systematic_spur (clock bench, SYSFIG). The delay still follows amplitude, so the balance
+       rests on the dividers.
+   * - RV-18
+     - 1.96 mA running at tt against the 2 mA row.
+     - medium
+     - The limiters draw 64 uA each at tt against 64 before, with two amplifiers per pair instead
+       of four and a preamplifier added. The supply drops elsewhere: CURFIG. The clock bench prints
+       the asleep current and each block's current at every corner.
+     - supply_current (clock bench at tt, IDDFIG) and the block currents in the README.
+   * - RV-19
+     - make sim stops on a fresh clone, because only CI's target built the layout.
+     - medium
+     - Every make target that runs a bench (sim, corners, clock-high-fast, crossings, signoff)
+       depends on the layout.
+     - make sim on a fresh clone with an empty HOME (MAKESIM).
+   * - RV-20
+     - The third harmonic takes the whole twice-per-period share.
+     - high
+     - Open, with RV-15.
+     - systematic_spur_high, on the pending list.
+   * - RV-21
+     - Sinks at 1.3 times the peak distort, and the pins clip at the top of the window.
+     - high
+     - Open, with RV-15.
+     - systematic_spur_high, on the pending list.
+   * - RV-22
+     - The offset target was counted without the second pair of a complementary amplifier.
+     - high
+     - The preamplifier's offset and the amplifiers' offset are both counted. The stage figures of
+       the failure notes split the 20 ps about equally between the first stages' distortion, the
+       preamplifier and the amplifiers.
+     - limiter_rise_sigma and limiter_fall_sigma.
+   * - RV-23
+     - The schematic's smallest taps sit at the extracted floor, with no room for wiring.
+     - medium
+     - Open, with RV-16.
+     - tap_amplitude, on the pending list.
+   * - RV-24
+     - The current shares summed over 1.8 mA.
+     - medium
+     - Open for the limiters: 16 x 64 uA is 1.03 mA against their 800 uA share, and the running
+       total stays under 1.8 mA only because the other blocks draw less than theirs (CURFIG).
+     - supply_current and the block currents that the clock bench prints.
+
+Review of the mate-pair limiter
+-------------------------------
+
+The new cell departs from the plan's limiter row (a preamplifier and a bias loop), so it was
+reviewed from the specification and the plan by a reviewer who had no part in it, before the
+whole-circuit runs. The figures below are the reviewer's, on the cell as it then stood (the
+amplifiers at the first cut's width), from ``signoff sim signoff/eurythm.toml limiter`` with the
+corner and sleep time given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The random-error rows passed only because the bias loop had not settled: 21.9 and 19.6 ps
+       read 600 ns after the operating point, 21.0 and 22.7 ps after 2 us.
+     - high
+     - Every bench starts the loop's nodes at vdd/2, near where they run. From there the delays
+       at the 20 seeds agree within 0.3 ps between 500 ns and 2 us of sleep. The amplifiers are
+       twice as wide (18.6 and 21.4 ps settled).
+     - limiter bench (tsleep 500 ns) and the loop start in the clock, spur and limcomb benches.
+   * - LR-2
+     - Without a signal the amplifiers are linear inside the loop, so its operating point lies
+       tenths of a volt from its running point at some seeds, and the spur bench's 400 ns of sleep
+       left edges up to 182 ps off at ss_cold.
+     - high
+     - The same start at vdd/2. The spur bench runs at tt only.
+     - spur bench, whose drift check holds the first-stage gates only. The loop nodes are not in
+       that check.
+   * - LR-3
+     - The random error at the slow corners is 1.6 to 2 times the budget, and no row holds it.
+     - medium
+     - Not fixed. The 20 seeds read 32.3 and 52.2 ps at ss_cold and 15.5 and 17.2 ps at ff_cold
+       with the cell now in place. Sampled rows run at tt only.
+     - Listed in the datasheet's limitations.
+   * - LR-4
+     - The limiters draw 53.4 uA each at tt, over the 800 uA share.
+     - medium
+     - Not fixed: the wider amplifiers raise it to 64 uA. See RV-24.
+     - The block currents of the clock bench.
+   * - LR-5
+     - The bias loop's stability is not shown. Without a signal a kick rings at 11 to 14 MHz,
+       decaying by about half each half cycle.
+     - low
+     - With the crystal running the loop's gain is near one and a kick decays without ringing.
+       The new limiter_loop bench kicks 20 fC into one loop while it runs.
+     - own row limiter_loop (residual after 15 periods, at most 50%): LOOPFIG.
+   * - LR-6
+     - The loop sees only the difference of the two duties, so it cannot take out the part of the
+       two amplifiers' offsets that they share.
+     - low
+     - Accepted. The cell's comment says that the loop halves the offset from ahead and takes out
+       about a quarter of the amplifiers' own.
+     - limiter_rise_sigma and limiter_fall_sigma.

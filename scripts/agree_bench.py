@@ -13,7 +13,10 @@ from scripts.clock_bench import (ENABLE_AT, TAPS, TARGET_AMPLITUDE, pick_code,  
 from scripts.rawfile import read_raw, unique_time  # noqa: E402
 from scripts.spice import Environment  # noqa: E402
 
-WAKE = 1.0                # crystal periods from enable to the measured window
+# The whole circuit starts from the settling run's state at a crystal crossing, and over the
+# first 100 ns after that start the taps' phase against the pins moves by up to 40 ps. The window
+# starts past it, where the clock bench's edges repeat within 3 ps.
+WAKE = 5.0                # crystal periods from enable to the measured window
 PERIODS = 2               # measured crystal periods, as many as the model's run repeats
 
 

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import edges  # noqa: E402
+from scripts import edges, settle  # noqa: E402
 from scripts.clock_bench import (ESR, FREQUENCY, OSCILLATOR_GROUP, TARGET_AMPLITUDE,  # noqa: E402
                                  TOP_CELL, code_sources, pick_code)
 from scripts.rawfile import SpiceOutputError, read_raw, unique_time  # noqa: E402
@@ -425,6 +425,7 @@ def edge_deck(env, tap_level, tap_amplitude):
         "cwire_p0 p0 0 5f",
         "cwire_p8 p8 0 5f",
         "xlimiter0 p0 p8 l0 l8 en vdd 0 limiter",
+        settle.loop_start("", env.vdd, pairs=1),
         *static_inputs(),
         *wires(),
         f"xcombiner {inputs} en clk_out vdd 0 combiner",
@@ -558,11 +559,14 @@ def combiner_part(env, log, time, trace):
     return parts
 
 
-def gated_part(env, level, time, trace):
-    """The limiter's gated NAND at its operating point, which the comparator holds near its trip."""
+def gated_part(env, time, trace):
+    """The limiter's gated NAND at its operating point, its noise turned into time at the output
+    inverter's trip."""
     frequency, devices, _ = read_noise(env.folder / "gated.raw")
     groups = grouped(devices, [("gated", "xlimiter0." + prefix) for prefix in GATED] + [("other", "")])
-    rising, falling = edge_slopes(time, trace["v(xlimiter0.ya)"], level, 0.1 * env.vdd)
+    # The comparator's balance level need not sit at the NAND's trip, so the operating point can
+    # hold ya near a rail. The slopes are taken where the output inverter switches.
+    rising, falling = edge_slopes(time, trace["v(xlimiter0.ya)"], 0.5 * env.vdd, 0.1 * env.vdd)
     return sampled_part(groups["gated"], frequency, FREQUENCY, slope_factor(rising, falling), PAIRS)
 
 
@@ -589,7 +593,7 @@ def main():
     trace = {name: values[keep][window] for name, values in data.items()}
     time = time[window]
 
-    gated = gated_part(env, gated_level, time, trace)
+    gated = gated_part(env, time, trace)
     limiter = decibel_sum([path["limiter"], gated])
     combiner = decibel_sum([path["combiner"], *combiner_part(env, combiner_log, time, trace)])
     parts = {

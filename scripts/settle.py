@@ -14,14 +14,15 @@ def limiter_gates(prefix):
     return [f"{prefix}xlimiter{k % 8}.{'ga' if k < 8 else 'gb'}" for k in range(16)]
 
 
-def loop_start(prefix, vdd):
+def loop_start(prefix, vdd, pairs=8):
     """.ic lines that start every limiter pair's amplifier bias loop at vdd/2.
 
     Without a signal the amplifiers are linear inside that loop, and its operating
     point can lie tenths of a volt from where it runs, which takes microseconds to
     settle. vdd/2 is within a few tens of millivolts of the running point.
     """
-    names = [f"{prefix}xlimiter{pair}.{node}" for pair in range(8) for node in ("fa", "fb", "ea", "eb")]
+    names = [f"{prefix}xlimiter{pair}.{node}" for pair in range(pairs)
+             for node in ("fa", "fb", "ea", "eb")]
     return "\n".join(f".ic v({name})={vdd / 2:.9g}" for name in names)
 
 

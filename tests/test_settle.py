@@ -132,3 +132,9 @@ def test_loop_start_holds_every_pair_at_half_the_supply():
     assert ".ic v(xclock.xlimiter0.fa)=0.81" in lines
     assert ".ic v(xclock.xlimiter7.eb)=0.81" in lines
     assert all(line.endswith("=0.81") for line in lines)
+
+
+def test_loop_start_for_one_pair():
+    assert settle.loop_start("", 1.8, pairs=1).splitlines() == [
+        ".ic v(xlimiter0.fa)=0.9", ".ic v(xlimiter0.fb)=0.9",
+        ".ic v(xlimiter0.ea)=0.9", ".ic v(xlimiter0.eb)=0.9"]
