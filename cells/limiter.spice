@@ -50,9 +50,9 @@ xrda cm da vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400k
 xrdb cm db vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 * PREAMPLIFIER
-* Standard-threshold pair, matched four times better than a low-threshold one of the same area. Its
-* inputs sit at its own output common mode, which the tail resistor centres near (vdd + vgs)/2 at
-* every corner.
+* A standard-threshold n pair matches 1.6 times better than a low-threshold one of the same area,
+* and nothing else sits at its inputs. They sit at its own output common mode, which the tail
+* resistor centres near (vdd + vgs)/2 at every corner.
 xp1 pb da tp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.7 mV of threshold sigma
 xp2 pa db tp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrla vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 40k
@@ -79,7 +79,7 @@ xreb fb eb vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 * DECISION AMPLIFIERS
 * Complementary self-biased amplifiers, one each way round, so ea and eb carry the same load. Twice
-* the first cut's width, because their offset still sets about half of the random edge error.
+* the second cut's width, because their offset still sets about half of the random edge error.
 xa1 ba eb tna vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.5 mV of threshold sigma
 xa2 oa ea tna vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3 ba eb tpa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 8 mV, 3x n for a mid-rail balance

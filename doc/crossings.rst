@@ -6,8 +6,8 @@ ff at 1.62 V and 105 C with low R and C (ff_hot_low), ss at 1.62 V and -40 C wit
 (ss_cold_rc_low), and ff at 1.98 V and 105 C with high R and C (ff_hot_rc_high). The corners
 are in ``benches/crossings.toml``, which includes the sign-off configuration, and ``make
 crossings`` runs the benches there. Every figure below is from the schematic netlists. The
-polyphase, limiter and limcomb figures were taken before the limiters' input dividers of RV-2
-went in and have not been run again since.
+polyphase, limiter, limiter_loop and limcomb figures are from the mate-pair limiter with its
+input dividers fitted again.
 
 Oscillator, detector and bandgap
 --------------------------------
@@ -56,9 +56,9 @@ detector_release_crossing on the ff_cold corner at 105 C and 1.62 V.
 Driver, filter and limiter
 --------------------------
 
-Run: ``signoff sim benches/crossings.toml polyphase limiter --corner
+Run: ``signoff sim benches/crossings.toml polyphase limiter limiter_loop --corner
 ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0``, with the polyphase core extracted from its
-layout and the limiter cell of the comparator design.
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -70,43 +70,53 @@ layout and the limiter cell of the comparator design.
      - ff_hot_rc_high
    * - Worst phase error at the limiter gates, degrees (polyphase)
      - 0.27 at most
-     - 0.046
-     - 0.055
-     - 0.117
+     - 0.336
+     - 0.362
+     - 0.157
    * - Image rejection, dB (polyphase)
      - 52 at least
      - 63.1
-     - 62.2
+     - 62.1
      - 55.3
    * - Smallest tap at the release level, mV (polyphase)
      - 60 at least (limiter floor)
-     - 34.5
-     - 36.9
-     - 35.4
+     - 32.7
+     - 35.0
+     - 33.2
    * - Limiter rise and fall delay, ps (limiter)
      -
-     - 1232, 1198
-     - 1712, 1702
-     - 1687, 1688
-   * - Limiter rise and fall skew, ps (limiter)
-     -
-     - -34.1
-     - -9.7
-     - 1.0
+     - 1848, 1987
+     - 2199, 2172
+     - 2535, 2702
+   * - Limiter output against its mate's opposite edge, ps (limiter)
+     - 125 at most
+     - 138.5
+     - 26.8
+     - 167.0
    * - Limiter wake, ns (limiter)
      - 30 at most
-     - 2.04
-     - 2.51
-     - 2.55
+     - 3.18
+     - 3.52
+     - 3.99
    * - Limiter current running, uA (limiter)
      -
-     - 78.9
-     - 19.8
-     - 137.2
+     - 75.2
+     - 29.4
+     - 122.5
+   * - Bias loop residual 15 periods after a kick, % (limiter_loop)
+     - 50 at most
+     - 0.7
+     - 4.0
+     - 5.0
 
-The filter and the limiter keep working at every crossing. The taps miss the limiter floor at
-the crossings as they do at the four corners, for the cause given in the failure notes
-(extracted filter short of the limiter floor).
+The filter and the limiter keep working at every crossing, but two rows of the four corners are
+missed here and are listed, not mended. The gate phases part by 0.34 and 0.36 degree at the two
+low-RC crossings, because the input dividers balance the tap classes' unequal bias conductance
+with capacitance, and the fit that holds them within 0.18 degree at tt, ff_cold and ss_hot does
+not reach these temperatures. The mates' opposite edges part by 139 and 167 ps at the fast, hot
+crossings, where the decision amplifiers' balance level sits furthest from the NAND's trip. The
+taps miss the limiter floor at the crossings as they do at the four corners, for the cause given
+in the failure notes (extracted filter short of the limiter floor).
 
 Limiters and combiner
 ---------------------
@@ -127,25 +137,26 @@ combiner from ideal phases through 25 kOhm, the odd phases 1.083 times larger.
      - 8
      - 8
    * - Duty, %
-     - 50.05 to 50.06
-     - 50.48 to 50.56
-     - 49.79 to 49.80
+     - 50.02 to 50.04
+     - 51.34 to 51.42
+     - 49.81 to 49.84
    * - Wake, ns
-     - 0.40
-     - 3.57
-     - 3.14
+     - 1.09
+     - 1.66
+     - 1.80
    * - Edges before enable
      - 0
      - 0
      - 0
    * - Spacing error of the limiter outputs, ps
-     - 18.0
-     - 36.5
-     - 22.0
+     - 17.5
+     - 22.5
+     - 24.2
    * - Supply current of limiters and combiner, uA
-     - 1413
-     - 432
-     - 2409
+     - 1332
+     - 572
+     - 2139
 
-The spacing error comes from the limiter's delay following its input amplitude, the same cause as
-the systematic_spur row's miss.
+The spacing error comes from the limiter's delay following its input amplitude. The limcomb
+bench gives every limiter the 45 degree taps' divider, while its odd phases are 1.083 times
+larger.

@@ -8,9 +8,11 @@ sleep. A source-follower driver feeds a four-stage RC polyphase filter, and a re
 splits its quadrature outputs into sixteen phases 22.5 degrees apart. Sixteen ac-coupled,
 self-biased limiters square the phases, and a transmission-gate XOR tree folds their edges into
 400 MHz. Phase accuracy rests on the matching of resistors and capacitors, so nothing is tuned.
-The taps come in four amplitudes, and a limiter's delay follows the amplitude at its gate, so
-each limiter's input is a capacitive divider that brings its gate to the amplitude of the
-smallest taps. A small state machine, gm_search, sets the oscillator's Gm code at power-up and
+The limiters work in mate pairs (phases k and k+8). Each pair's two first stages are ac-coupled
+into a standard-threshold preamplifier, and two decision amplifiers, one each way round, make
+the pair's complementary edges. The taps come in four amplitudes, and a limiter's delay follows
+the amplitude at its gate, so each limiter's input is a capacitive divider that brings its gate
+to the amplitude of the smallest taps. A small state machine, gm_search, sets the oscillator's Gm code at power-up and
 keeps the crystal amplitude inside a window afterwards.
 
 .. code-block:: text
@@ -191,12 +193,21 @@ table says otherwise.
      - The detector's levels on a slow amplitude ramp, only at the crossing of fast devices
        with 105 C, 1.62 V and low R and C (the search bench takes the same levels at every
        corner), the bandgap's loop gain and its start-up.
-   * - polyphase, limiter
-     - The extracted filter under sixteen limiters (AC), and one limiter pair at 60 mV.
+   * - polyphase
+     - The extracted filter under sixteen limiters (AC).
+   * - limiter
+     - Three mate pairs at 60, 65 and 90 mV through 25 kOhm, 500 ns asleep, then enabled: the
+       delay of the 60 mV pair's edges (20 seeds at tt for the random error), the delay spread
+       between 65 and 90 mV, the mates' complementary edges, wake and current.
+   * - limiter_loop
+     - One mate pair at 60 mV, 20 fC kicked into one decision amplifier's bias loop while it
+       runs, and the delay error over the 15 periods after it.
 
 Planted faults (``tests/faults/``) are applied to a copy of the project by the sign-off run:
 one Gm DAC unit drawn at twice its width (caught by the DAC step row on xo_dac), a limiter
-whose first stage opens its self-bias loop in sleep (limiter wake), weak left out of
+whose first stage opens its self-bias loop in sleep (limiter wake), a mate pair whose second
+decision amplifier reads its inputs the same way round as the first (the mates' row on the
+limiter bench), weak left out of
 gm_search's reset (reset), and two trim stubs of the drawn core exchanged (the core's own phase
 row in ``signoff/polyphase.toml``).
 
@@ -236,23 +247,23 @@ Specification
      - met
    * - Duty of every output period, %
      - 45 to 55
-     - 51.0 to 51.2
-     - 51.8 to 52.3
+     - 50.9 to 51.2
+     - 51.6 to 52.1
      - 51.4 to 51.8
-     - 50.5 to 50.9
+     - 50.4 to 50.7
      - clock, extracted core
      - met
    * - Correct output after enable, ns
      - 100 at most
-     - 2.3
-     - 2.0
-     - 2.1
-     - 2.5
+     - 0.39
+     - 2.65
+     - 0.58
+     - 0.27
      - clock, extracted core
      - met
    * - Supply current enabled, mA
      - 2 at most
-     - 1.96
+     - 1.796
      -
      -
      -
@@ -276,15 +287,15 @@ Specification
      - met
    * - Carrier-to-spur ratio, worst of 20 seeds, dB
      - 24 at least
-     - 18.8
+     - 30.2 (median 34.7)
      -
      -
      -
      - spur, model fed by the extracted core
-     - missed
+     - met
    * - Model against transistors at two seeds, dB
      - 3 at most
-     - 0.65, 1.40
+     - 1.21, 2.80
      -
      -
      -
@@ -292,10 +303,10 @@ Specification
      - met
    * - Phase noise at 100 kHz, dBc/Hz (stretch, estimate)
      - -120 at most
-     - -116.0
-     - -116.8
-     - -114.0
-     - -117.5
+     - -116.4
+     - -117.4
+     - -114.5
+     - -117.9
      - noise, .noise of the extracted core
      - missed
    * - Gm search failures
@@ -375,63 +386,63 @@ the specification's rows rest on.
      - met
    * - Pin common-mode drift over the run, mV
      - 1 at most
-     - 0.10
+     - 0.09
      - 0.84
-     - 0.23
-     - 0.08
+     - 0.16
+     - 0.07
      - clock, extracted core
      - met
    * - Crystal amplitude drift over the run, %
      - 1 at most
      - 0.05
-     - 0.04
-     - 0.04
-     - 0.02
+     - 0.03
+     - 0.05
+     - 0.03
      - clock, extracted core
      - met
    * - Smallest limiter input at release, mV
      - 60 at least
-     - 33.6
+     - 33.4
      - 33.9
-     - 32.7
-     - 34.7
+     - 32.6
+     - 34.5
      - clock, extracted core
      - missed
    * - Carrier-to-spur ratio of the output edges, nominal devices, dB
      - 36 at least
-     - 48.4
-     - 39.0
-     - 39.8
-     - 34.9
+     - 46.5
+     - 39.5
+     - 41.1
+     - 43.7
      - clock, extracted core
-     - missed
+     - met
    * - Edges and duty at 1.1 times over, %
      - 8, 45 to 55
      -
-     - 8, 51.7 to 52.6
-     - 8, 51.4 to 51.9
+     - 8, 51.7 to 52.3
+     - 8, 51.3 to 51.9
      -
      - clock_high, extracted core
      - met
    * - Carrier-to-spur ratio at 1.1 times over, dB
      - 36 at least
      -
-     - 27.8
-     - 30.3
+     - 33.4
+     - 35.1
      -
      - clock_high, extracted core
      - missed
    * - Limiter gate drift in the last settling period, uV
      - 25 at most
-     - 0.3
+     - 0.1
      - 1.0
      - 0.1
-     - 0.3
+     - 0.1
      - clock, extracted core
      - met
    * - Limiter gate drift before the spur bench's period, uV
      - 25 at most
-     - 12.1 to 14.6
+     - 6.8 to 8.3
      -
      -
      -
@@ -503,15 +514,15 @@ the specification's rows rest on.
      - met
    * - Worst phase error at the limiter gates, degrees
      - 0.27 at most
-     - 0.083
-     - 0.145
-     - 0.204
-     - 0.197
+     - 0.097
+     - 0.123
+     - 0.175
+     - 0.137
      - polyphase, extracted core
      - met
    * - Filter random phase error, ps
      - 12 at most
-     - 2.8 to 9.7
+     - 6.0 to 11.8
      -
      -
      -
@@ -519,20 +530,53 @@ the specification's rows rest on.
      - met
    * - Limiter random edge error, rise and fall, ps
      - 22 at most
-     - 48.5, 50.4
+     - 18.6, 21.4
      -
      -
      -
      - limiter, 20 seeds, schematic
-     - missed
+     - met
    * - Limiter wake, ns
      - 30 at most
-     - 2.7
-     - 3.6
-     - 3.5
-     - 2.0
+     - 3.7
+     - 4.7
+     - 4.7
+     - 2.8
      - limiter, schematic
      - met
+   * - Limiter output against its mate's opposite edge, ps
+     - 125 at most
+     - 71.2
+     - 62.7
+     - 82.9
+     - 55.8
+     - limiter, schematic
+     - met
+   * - Limiter bias loop, delay error 15 periods after a kick, % of its peak
+     - 50 at most
+     - 8.2
+     - 33.7
+     - 2.0
+     - 13.1
+     - limiter_loop, schematic
+     - met
+   * - Supply current of each block at tt, uA: xo_core, bias with detector and reference
+       limiter, driver, limiters, combiner
+     -
+     - 25, 65, 482, 1094, 130
+     -
+     -
+     -
+     - clock, extracted core
+     -
+   * - Supply current asleep, mA
+     -
+     - 1.622
+     - 0.805
+     - 1.108
+     - 2.476
+     - clock (settling run), extracted core
+     -
 
 The drawn core passes DRC, LVS and extraction in ``signoff run signoff/polyphase.toml`` (352 by
 199 um), with its own phase row met at every corner.
@@ -561,8 +605,9 @@ Curves
    The drawn polyphase core, 352 by 199 um.
 
 The plots are made by ``scripts/datasheet_plots.py`` (``make plots``) from the folders that
-``signoff run signoff/eurythm.toml`` leaves in ``build/signoff/eurythm``. Those in ``doc/plots``
-come from the clean-clone run of ``.ci/run`` whose figures fill the tables above.
+``signoff run signoff/eurythm.toml`` leaves in ``build/signoff/eurythm``. Those in ``doc/plots``,
+and the figures in the tables above, come from one ``make signoff`` of this revision in the work
+tree.
 
 Open items
 ----------
@@ -570,16 +615,12 @@ Open items
 Every missed row stands in ``signoff/pending`` with its reason, so the sign-off run ends in
 SIGNOFF OPEN. In plain words:
 
-- The carrier-to-spur ratio over mismatch reaches 18.8 dB at the worst of 20 seeds against
-  24 dB, and 17 seeds are under. The limiter's random edge error sets it: 48.5 ps (rise) and
-  50.4 ps (fall) against 22 ps, because the comparator that follows the mates' first stages
-  keeps its own offset.
-- The output edges of nominal devices carry lines at 34.9 dB at ff_cold against 36 dB, and at
-  27.8 and 30.3 dB at 1.1 times over at ss_cold and ss_hot. The limiters' input dividers
-  balance the tap classes with capacitance, which holds at one resistor and capacitor corner.
-- The smallest limiter input is 32.7 to 34.7 mV at the release level against 60 mV. The drawn
+- The smallest limiter input is 32.6 to 34.5 mV at the release level against 60 mV. The drawn
   core's bus wiring loads each stage and quadrature node with 90 to 165 fF.
-- The stretch phase-noise estimate is -114.0 to -117.5 dBc/Hz against -120 dBc/Hz. It gates
+- At 1.1 times over the output edges carry lines at 6 and 10 times the crystal frequency, at
+  33.4 and 35.1 dB at ss_cold and ss_hot against 36 dB. They come from the third harmonic that
+  the core's clipping at 1.62 V and the followers put on the tap pairs.
+- The stretch phase-noise estimate is -114.5 to -117.9 dBc/Hz against -120 dBc/Hz. It gates
   nothing. The limiters and the filter's resistors set it, and both gain from larger taps.
 
 Limitations
@@ -591,3 +632,15 @@ Limitations
 - The crystal's build-up, the search and tracking run in the model, because a search step lasts
   1.31 ms. The whole-circuit benches start the crystal at its steady amplitude with the code held.
 - weak needs ref_clk. A crystal that never oscillates leaves gm_search at code 15 with done low.
+- The limiters' random edge error is held to 22 ps at tt, where the sampled rows run. The same 20
+  seeds read 32.3 and 52.2 ps at ss_cold and 15.5 and 17.2 ps at ff_cold (limiter bench, outside
+  CI), so the spur ratio over mismatch is lower at the slow, cold end than the tt figure above.
+- At the crossings outside CI (``doc/crossings.rst``) the limiter gates' phase error reaches 0.34
+  and 0.36 degree with low R and C at 105 C and -40 C, and the mates' opposite edges part by up to
+  167 ps with fast devices at 105 C, over the four corners' limits of 0.27 degree and 125 ps.
+- The limiters draw 1.09 mA at tt against their 0.8 mA share of the supply. The circuit draws
+  1.62 mA asleep against 1.80 mA running, because every self-biased stage runs in sleep.
+- Each limiter pair's decision amplifiers bias their inputs from the mean of their own outputs.
+  Without a signal they are linear inside that loop, so at power-up it starts far from where it
+  runs and settles within about a microsecond. The crystal takes about 1 ms to build up, so this
+  is hidden in use, and every bench starts the loop at vdd/2.

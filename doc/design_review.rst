@@ -302,7 +302,8 @@ other block from its schematic.
        follows the mean of their own outputs. Standard-threshold p inputs in the complementary
        amplifier starve at ss_cold, as the review expected.
      - limiter bench (limiter_rise_sigma and limiter_fall_sigma: 18.6 and 21.4 ps over the 20
-       seeds at tt, 16.9 and 18.9 ps over 40 other seeds), spur bench (spur row, SPURFIG).
+       seeds at tt, 16.9 and 18.9 ps over 40 other seeds), spur bench (spur row: 30.2 dB at the worst of 20 seeds and 34.7 dB at the median, against
+       18.8 dB before).
        At ss_cold the same 20 seeds read 32.3 and 52.2 ps, which no row holds (LR-3).
    * - RV-14
      - Four amplifiers per mate pair make two distinct signals.
@@ -311,7 +312,7 @@ other block from its schematic.
        balanced load, each output driving one NAND.
      - limiter bench (own row limiter_mates, 55.8 to 82.9 ps at the four corners against 125)
        and the planted fault limiter_mate_inputs, in which the second amplifier reads its inputs
-       the same way round as the first (mate 10.4 ns at tt).
+       the same way round as the first (about 10.4 ns at tt on a scratch run of the patched cell).
    * - RV-15
      - The third harmonic at the top of the window sets clock_high's lines at 6 and 10 times the
        crystal frequency.
@@ -331,21 +332,26 @@ other block from its schematic.
        pairs is 86 to 128 ps, against 120 to 185 ps before). The new limiter loads its first
        stages differently, so the dividers were fitted again for equal gate amplitude and phase at
        tt, ff_cold and ss_hot (gate phases within 0.10 to 0.18 degree at every corner).
-     - systematic_spur (clock bench, SYSFIG). The delay still follows amplitude, so the balance
-       rests on the dividers.
+     - systematic_spur (clock bench): 46.5, 39.5, 41.1 and 43.7 dB at tt, ss_cold, ss_hot and
+       ff_cold, against 34.9 dB at ff_cold before. The delay still follows amplitude, so the
+       balance rests on the dividers.
    * - RV-18
      - 1.96 mA running at tt against the 2 mA row.
      - medium
-     - The limiters draw 64 uA each at tt against 64 before, with two amplifiers per pair instead
-       of four and a preamplifier added. The supply drops elsewhere: CURFIG. The clock bench prints
-       the asleep current and each block's current at every corner.
-     - supply_current (clock bench at tt, IDDFIG) and the block currents in the README.
+     - In the whole circuit the sixteen limiters draw 1094 uA at tt against 1257 uA before, with
+       two amplifiers per pair instead of four and a preamplifier added, and the running current
+       falls from 1.959 to 1.796 mA. The clock bench prints the asleep current and each block's
+       current at every corner: at tt xo_core 25, bias with detector and reference limiter 65,
+       driver 482, limiters 1094 and combiner 130 uA, and 1.622 mA asleep.
+     - supply_current (clock bench at tt, 1.796 mA) and the block currents in the README.
    * - RV-19
      - make sim stops on a fresh clone, because only CI's target built the layout.
      - medium
      - Every make target that runs a bench (sim, corners, clock-high-fast, crossings, signoff)
        depends on the layout.
-     - make sim on a fresh clone with an empty HOME (MAKESIM).
+     - make sim on a fresh clone with an empty HOME: the layout is built, and the clock bench
+       runs at tt in 12.3 minutes and prints every figure. Its exit status is 1, because the
+       tap_amplitude row is missed (pending, RV-16).
    * - RV-20
      - The third harmonic takes the whole twice-per-period share.
      - high
@@ -372,7 +378,7 @@ other block from its schematic.
      - The current shares summed over 1.8 mA.
      - medium
      - Open for the limiters: 16 x 64 uA is 1.03 mA against their 800 uA share, and the running
-       total stays under 1.8 mA only because the other blocks draw less than theirs (CURFIG).
+       total stays under 1.8 mA only because the other blocks draw less than theirs (RV-18).
      - supply_current and the block currents that the clock bench prints.
 
 Review of the mate-pair limiter
@@ -406,7 +412,8 @@ corner and sleep time given.
        tenths of a volt from its running point at some seeds, and the spur bench's 400 ns of sleep
        left edges up to 182 ps off at ss_cold.
      - high
-     - The same start at vdd/2. The spur bench runs at tt only.
+     - The same start at vdd/2. The spur bench runs at tt only, and two of its seeds read
+       32.95 and 36.20 dB after its 400 ns of sleep against 32.86 and 35.97 dB after 1.2 us.
      - spur bench, whose drift check holds the first-stage gates only. The loop nodes are not in
        that check.
    * - LR-3
@@ -426,7 +433,8 @@ corner and sleep time given.
      - low
      - With the crystal running the loop's gain is near one and a kick decays without ringing.
        The new limiter_loop bench kicks 20 fC into one loop while it runs.
-     - own row limiter_loop (residual after 15 periods, at most 50%): LOOPFIG.
+     - own row limiter_loop (residual after 15 periods, at most 50%): 8.2, 33.7, 2.0 and 13.1%
+       at tt, ss_cold, ss_hot and ff_cold.
    * - LR-6
      - The loop sees only the difference of the two duties, so it cannot take out the part of the
        two amplifiers' offsets that they share.

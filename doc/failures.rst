@@ -259,7 +259,7 @@ Comparator structures for the limiter
      A fully differential amplifier with resistive common-mode feedback left -580 ps of skew at
      77 uA, because its output centre sat far from the NAND's trip.
 
-Limiter delay following the tap amplitude (open at ff_cold)
+Limiter delay following the tap amplitude
    On the extracted filter the quadrature taps are 1.41 times the 45 degree taps, and the 22.5 and
    67.5 degree taps 1.06 and 1.11 times. The limiter's delay follows its gate amplitude by about
    10 ps/mV, so with nominal devices the spur bench at tt put the quadrature pairs 76 ps early and
@@ -267,14 +267,24 @@ Limiter delay following the tap amplitude (open at ff_cold)
    --samples 0``, extracted filter). Each limiter now divides its tap down to the gate amplitude of
    the 45 degree taps with a coupling and a shunt capacitor, and its bias resistor is scaled to hold
    the high-pass corner. The three values of each tap class were fitted on the polyphase bench for
-   equal gate amplitude, gate phase and tap phase at tt, ff_cold and ss_hot. The gates then agree
-   within 0.2 mV, and the clock bench reads 48.7, 39.0 and 39.7 dB at tt, ss_cold and ss_hot, but
+   equal gate amplitude, gate phase and tap phase at tt, ff_cold and ss_hot. The gates then agreed
+   within 0.2 mV, and the clock bench read 48.7, 39.0 and 39.7 dB at tt, ss_cold and ss_hot, but
    34.8 dB at ff_cold. The classes draw unequal conductance through their bias resistors, which the
    fit can balance with capacitance only at one resistor and capacitor corner, so the classes' gate
-   phases part by up to 0.2 degree at ff_cold and ss_hot. A fit at tt alone read 0.28 degree at
-   ff_cold, and bias resistors twice as long left the gates 0.10 mV from settled at the end of the
-   spur bench's 20 periods. The taps are now 5% smaller and the supply current at tt rose from
-   1.908 to 1.959 mA.
+   phases parted by up to 0.2 degree at ff_cold and ss_hot.
+
+   The mate-pair limiter loads its first stages differently, and with the old values the gate
+   phases parted by 0.45 degree at ff_cold (polyphase bench, every corner) and the clock bench read
+   30.9 dB there, with the quadrature and 45 degree pairs' rising edges 45 ps apart. The values were
+   fitted again by least squares on the polyphase bench's AC figures at tt, ff_cold and ss_hot,
+   weighing gate phase, gate amplitude and tap phase. The gate phases now agree within 0.10 to
+   0.18 degree at every corner, and the preamplifier's gain has lowered the delay's dependence on
+   amplitude (86 to 128 ps between the 65 and 90 mV pairs, against 120 to 185 ps). The clock bench
+   reads 46.5, 39.5, 41.1 and 43.7 dB at tt, ss_cold, ss_hot and ff_cold. Weighing the tap phase
+   more brought the fit back near the old values, with gate phases up to 0.29 degree at ss_hot.
+   Leaving it out left the taps 14.7 ps rms apart at tt, over the filter's 12 ps share on the
+   polyphase mismatch row. With the weight chosen they are 8 ps apart at tt, and that row reads
+   6.0 to 11.9 ps over its 20 seeds, close to its limit.
 
 Benches
 -------
@@ -346,6 +356,22 @@ Limiter edges cut by the spur window
    rising edge in the period at a mismatch seed and the bench stopped. The limiter edges are now
    taken from a window that starts 1/64 of a period earlier, and their times are kept modulo the
    period, as the model uses them.
+
+Agree bench inside the start transient
+   With the mate-pair limiter the agree bench read 5.1 and 6.7 dB against 3. Its window opened one
+   crystal period after enable, and the whole circuit's edges there still differed from period to
+   period by up to 50 ps. Over the first 100 ns after a whole-circuit run starts from the settling
+   run's state, the taps' phase against the pins moves by up to 40 ps, with the old limiter as with
+   the new one (clock bench at tt). The clock bench's window starts 140 ns after enable and never saw
+   it, and the spur bench drives the pins from ideal sources. The old limiter's larger random error
+   hid it. The window now opens five periods after enable, and the bench reads 1.2 and 2.8 dB.
+
+Gated stage held near a rail in the noise bench
+   The noise bench took the edge slopes of the limiter's gated NAND through its operating-point
+   level. With the bias loop the decision amplifier's balance level no longer sits at the NAND's
+   trip, so at tt and ff_cold the operating point held the NAND's output at 0.19 and 0.14 V, and no
+   whole edge crossed that level with its band. The slopes are now taken at vdd/2, where the output
+   inverter switches. The gated stage is 30 dB below the limiters' total.
 
 Search logic and model
 ----------------------

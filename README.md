@@ -5,7 +5,9 @@ without a PLL and without trim, for an always-on management link that must have 
 within 100 ns of enable. The crystal oscillator runs continuously. A source-follower driver feeds a
 four-stage RC polyphase filter, whose quadrature outputs a resistive ladder splits into sixteen
 phases 22.5 degrees apart. Sixteen ac-coupled, self-biased limiters square the phases, and a
-transmission-gate XOR tree folds their edges into 400 MHz. Phase accuracy rests on the matching of
+transmission-gate XOR tree folds their edges into 400 MHz. The limiters work in mate pairs (phases
+k and k+8): a standard-threshold preamplifier between the mates' first stages, and two decision
+amplifiers, one each way round, give each pair its two complementary edges. Phase accuracy rests on the matching of
 resistors and capacitors, so nothing is tuned.
 
 ```
@@ -49,20 +51,23 @@ spur ratio and the search's cases come from the model, fed by transistor runs at
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Rising edges per crystal period (clock) | exactly 8 | 8 | 8 | 8 | 8 | met |
-| Duty of every output period, % (clock) | 45 to 55 | 51.0 to 51.2 | 51.8 to 52.3 | 51.4 to 51.8 | 50.5 to 50.9 | met |
-| Correct output after enable, ns (clock) | 100 at most | 2.3 | 2.0 | 2.1 | 2.5 | met |
-| Supply current enabled, mA (clock) | 2 at most | 1.96 | | | | met |
+| Duty of every output period, % (clock) | 45 to 55 | 50.9 to 51.2 | 51.6 to 52.1 | 51.4 to 51.8 | 50.4 to 50.7 | met |
+| Correct output after enable, ns (clock) | 100 at most | 0.39 | 2.65 | 0.58 | 0.27 | met |
+| Supply current enabled, mA (clock) | 2 at most | 1.796 | 0.952 | 1.265 | 2.666 | met (row at tt) |
+| Supply current asleep, mA (clock, settling run) | | 1.622 | 0.805 | 1.108 | 2.476 | |
 | Runt pulses, enable included (clock) | 0 | 0 | 0 | 0 | 0 | met |
-| Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 48.4 | 39.0 | 39.8 | 34.9 | missed |
-| Smallest limiter input, mV (clock) | 60 at least | 33.6 | 33.9 | 32.7 | 34.7 | missed |
-| Pin common-mode drift, mV (clock) | 1 at most | 0.10 | 0.84 | 0.23 | 0.08 | met |
-| Edges and duty at 1.1 times over, % (clock_high) | 8 and 45 to 55 | | 8, 51.7 to 52.6 | 8, 51.4 to 51.9 | | met |
-| Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 27.8 | 30.3 | | missed |
-| Carrier-to-spur ratio, worst of 20 seeds, dB (spur, model) | 24 at least | 18.8 | | | | missed |
-| Model spur level against the whole circuit at two seeds, dB (agree) | 3 at most | 0.65, 1.40 | | | | met |
-| Phase noise at 100 kHz, dBc/Hz, stretch, estimate from .noise (noise) | -120 at most | -116.0 | -116.8 | -114.0 | -117.5 | missed |
-| Limiter random edge error, rise and fall, ps (limiter, 20 seeds) | 22 at most | 48.5, 50.4 | | | | missed |
-| Limiter wake, ns (limiter) | 30 at most | 2.7 | 3.6 | 3.5 | 2.0 | met |
+| Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.5 | 39.5 | 41.1 | 43.7 | met |
+| Smallest limiter input, mV (clock) | 60 at least | 33.4 | 33.9 | 32.6 | 34.5 | missed |
+| Pin common-mode drift, mV (clock) | 1 at most | 0.09 | 0.84 | 0.16 | 0.07 | met |
+| Edges and duty at 1.1 times over, % (clock_high) | 8 and 45 to 55 | | 8, 51.7 to 52.3 | 8, 51.3 to 51.9 | | met |
+| Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 33.4 | 35.1 | | missed |
+| Carrier-to-spur ratio, worst and median of 20 seeds, dB (spur, model) | 24 at least | 30.2, 34.7 | | | | met |
+| Model spur level against the whole circuit at two seeds, dB (agree) | 3 at most | 1.21, 2.80 | | | | met |
+| Phase noise at 100 kHz, dBc/Hz, stretch, estimate from .noise (noise) | -120 at most | -116.4 | -117.4 | -114.5 | -117.9 | missed |
+| Limiter random edge error, rise and fall, ps (limiter, 20 seeds) | 22 at most | 18.6, 21.4 | | | | met |
+| Limiter wake, ns (limiter) | 30 at most | 3.7 | 4.7 | 4.7 | 2.8 | met |
+| Limiter output against its mate's opposite edge, ps (limiter) | 125 at most | 71.2 | 62.7 | 82.9 | 55.8 | met |
+| Limiter bias loop, delay error 15 periods after a kick, % of its peak (limiter_loop) | 50 at most | 8.2 | 33.7 | 2.0 | 13.1 | met |
 | Negative resistance at code 15 with the pins' loads, ohm (xo) | 42 at least | 121 | 110 | 87 | 168 | met |
 | Kick residual at code 15, % (xo_kick) | 10 at most | 0.16 | 0.36 | 1.37 | 0.005 | met |
 | Detector trip, release and over, V peak differential (search, detector ramp) | release 0.80 at least | 0.94, 0.86, 1.17 | 0.91, 0.81, 1.13 | 0.97, 0.87, 1.19 | 0.92, 0.85, 1.16 | met |
@@ -75,15 +80,31 @@ spur ratio and the search's cases come from the model, fed by transistor runs at
 | Bandgap phase margin, degrees (bandgap_loop) | 45 at least | 73.7 | 72.9 | 74.8 | 72.4 | met |
 | Bandgap start-up from a ramp and from a dead state, us (bandgap_start) | 10 at most | 1.34, 0.20 | 1.57, 0.80 | 1.61, 1.00 | 1.28, 0.24 | met |
 | Image rejection, dB (polyphase) | 52 at least | 64.3 | 58.5 | 55.9 | 62.8 | met |
-| Worst phase error at the limiter gates, degrees (polyphase) | 0.27 at most | 0.083 | 0.145 | 0.204 | 0.197 | met |
-| Filter random phase error, ps (polyphase, 20 seeds) | 12 at most | 2.8 to 9.7 | | | | met |
+| Worst phase error at the limiter gates, degrees (polyphase) | 0.27 at most | 0.097 | 0.123 | 0.175 | 0.137 | met |
+| Filter random phase error, ps (polyphase, 20 seeds) | 12 at most | 6.0 to 11.8 | | | | met |
 
 The drawn core passes DRC, LVS and extraction in `signoff run signoff/polyphase.toml` (352 by
 199 um), with its own phase row met at every corner. The detector's release also holds at ff,
 1.62 V and 105 C with low R and C (0.887 V), and doc/crossings.rst has each block's shortest bench
 at the other crossings. `signoff/pending` lists every missed row with its cause. The clock bench
-takes 7 to 18.5 CPU minutes a corner and the spur bench 50 to 138 s a seed on the build machine.
+takes 11.5 to 17 CPU minutes a corner and the spur bench 134 to 214 s a seed on the build machine.
 The datasheet has every figure with its bench and view, and the curves.
+
+The clock bench also prints each block's current over its measured window, read through a copy of
+the top cell in which every block draws its supply through a meter of its own. At tt:
+
+| Block | Current at tt, uA (clock) | Share of the plan, uA |
+|---|---|---|
+| xo_core at the final code | 25 | 60 |
+| bias, detector and reference limiter | 65 | 80 |
+| driver | 482 | 650 |
+| limiters, sixteen with their preamplifiers and decision amplifiers | 1094 | 800 |
+| combiner and output buffer | 130 | 180 |
+| total | 1796 | 1800 |
+
+The limiters are over their share. Their decision amplifiers were widened for the random edge
+error, and the other blocks' margin keeps the total at the 1.8 mA cap. The limiters are also what
+keeps the asleep current at 1.62 mA, because every self-biased stage runs in sleep.
 
 ## Use
 
@@ -98,13 +119,13 @@ make plots             # the datasheet's curves from the last signoff run (needs
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
-and prints the pending list with its own wall and CPU time). On the 8-core build machine four
-clean-clone runs of CI took 19 to 32 minutes and 120 to 191 CPU minutes, against the aim of 30
-minutes and about 175 CPU minutes, which only the fastest runs met. Held to two of its cores
-(`taskset -c 0,1`) CI took 70 minutes and 138 CPU minutes, inside its 120-minute limit, during a
-fast spell of the machine; at the slowest run's speed that is about 100 minutes, an estimate that
-was not run. An earlier, slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8
-cores for the same benches.
+and prints the pending list with its own wall and CPU time). With the mate-pair limiter, `make
+signoff` in the work tree took 26.8 minutes and 189.5 CPU minutes on the 8-core build machine,
+against the aim of 30 minutes and about 175 CPU minutes. The limiter's wider amplifiers slow every
+whole-circuit run, and the agree bench now runs five crystal periods longer. The earlier design's
+clean-clone runs took 19 to 32 minutes and 120 to 191 CPU minutes, and 70 minutes held to two
+cores (`taskset -c 0,1`); a two-core run of this revision was not made, and at its CPU time it
+scales to roughly 100 minutes, inside the 120-minute limit.
 
 ## Tools
 
