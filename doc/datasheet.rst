@@ -607,7 +607,7 @@ Curves
 The plots are made by ``scripts/datasheet_plots.py`` (``make plots``) from the folders that
 ``signoff run signoff/eurythm.toml`` leaves in ``build/signoff/eurythm``. Those in ``doc/plots``,
 and the figures in the tables above, come from one ``make signoff`` of this revision in the work
-tree.
+tree. A clean-clone run of ``.ci/run`` gave the same figures.
 
 Open items
 ----------

@@ -259,6 +259,7 @@ measured (RV-1 to RV-12).
        and 138 CPU minutes held to two cores, inside the 120-minute limit. The clock bench takes 7
        to 18.5 CPU minutes a corner against 8, so the aim is met only on the fastest runs. An
        earlier, slower build machine took 32 to 35 minutes and 216 to 223 CPU minutes on 8 cores.
+       With the mate-pair limiter a clean-clone run took 20.1 minutes and 144 CPU minutes.
    * - RV-11
      - en gates the output buffer regardless of the combined clock's phase, so an enable can
        leave a runt.

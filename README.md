@@ -119,13 +119,13 @@ make plots             # the datasheet's curves from the last signoff run (needs
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
-and prints the pending list with its own wall and CPU time). With the mate-pair limiter, `make
-signoff` in the work tree took 26.8 minutes and 189.5 CPU minutes on the 8-core build machine,
-against the aim of 30 minutes and about 175 CPU minutes. The limiter's wider amplifiers slow every
-whole-circuit run, and the agree bench now runs five crystal periods longer. The earlier design's
-clean-clone runs took 19 to 32 minutes and 120 to 191 CPU minutes, and 70 minutes held to two
-cores (`taskset -c 0,1`); a two-core run of this revision was not made, and at its CPU time it
-scales to roughly 100 minutes, inside the 120-minute limit.
+and prints the pending list with its own wall and CPU time). With the mate-pair limiter, a
+clean-clone run of CI on the 8-core build machine took 20.1 minutes and 144 CPU minutes, against
+the aim of 30 minutes and about 175 CPU minutes, and `make signoff` in the busier work tree took
+26.8 minutes and 189.5 CPU minutes for the same figures. The earlier design's clean-clone runs took
+19 to 32 minutes and 120 to 191 CPU minutes, and 70 minutes held to two cores (`taskset -c 0,1`).
+A two-core run of this revision was not made. At its CPU time it scales to roughly 80 to 100
+minutes, inside the 120-minute limit, an estimate that was not run.
 
 ## Tools
 
