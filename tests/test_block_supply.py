@@ -38,24 +38,27 @@ def instance_line(text, name):
     return next(line for line in text.splitlines() if line.split()[:1] == [name])
 
 
+INSTANCES = {"xbias": "bias", "xcore": "core", "xdetector": "bias", "xlimiter_ref": "bias",
+             "xdriver": "driver", "xlimiter0": "limiters", "xlimiter1": "limiters",
+             "xcombiner": "combiner"}
+
+
 def test_every_block_instance_metered():
     metered = block_supply.metered_copy(TOP, "chip")
     assert metered.name == "chip_metered"
     assert metered.meters == {
-        "vmeter_xbias": "bias", "vmeter_xcore": "core", "vmeter_xdetector": "bias",
-        "vmeter_xlimiter_ref": "bias", "xclock.vmeter_xdriver": "driver",
-        "xclock.vmeter_xlimiter0": "limiters", "xclock.vmeter_xlimiter1": "limiters",
-        "xclock.vmeter_xcombiner": "combiner"}
+        "vmeter_bias": "bias", "vmeter_core": "core", "xclock.vmeter_driver": "driver",
+        "xclock.vmeter_limiters": "limiters", "xclock.vmeter_combiner": "combiner"}
     text = metered.text
-    for source in metered.meters:
-        element = source.split(".")[-1].removeprefix("vmeter_")
-        assert f"vmeter_{element} vdd vdd_{element} 0" in text
+    for block in block_supply.block_names():
+        assert text.splitlines().count(f"vmeter_{block} vdd vdd_{block} 0") == 1
+    for element, block in INSTANCES.items():
         tokens = instance_line(text, element).split()
-        assert f"vdd_{element}" in tokens
+        assert f"vdd_{block}" in tokens
         assert "vdd" not in [token.lower() for token in tokens]
     assert instance_line(text, "xlimiter0").endswith("vss limiter coupling=3.89 shunt=2.32")
     assert instance_line(text, "xcombiner") == (
-        "xcombiner l0 l1 la lb en clk_out vdd_xcombiner vss combiner")
+        "xcombiner l0 l1 la lb en clk_out vdd_combiner vss combiner")
 
 
 def test_copy_keeps_everything_else():
@@ -73,9 +76,11 @@ def test_limiters_matched_by_subcircuit_not_count():
                       for k in range(8))
     text = TOP.replace("xlimiter0 p0 p2 l0 la en vdd vss limiter coupling=3.89 shunt=2.32\n"
                        "xlimiter1 p1 p3 l1 lb en vdd vss limiter\n", pairs + "\n")
-    meters = block_supply.metered_copy(text, "chip").meters
-    limiters = sorted(source for source, block in meters.items() if block == "limiters")
-    assert limiters == sorted(f"xclock.vmeter_xlimiter{k}" for k in range(8))
+    metered = block_supply.metered_copy(text, "chip")
+    assert [source for source, block in metered.meters.items() if block == "limiters"] == [
+        "xclock.vmeter_limiters"]
+    for k in range(8):
+        assert "vdd_limiters" in instance_line(metered.text, f"xlimiter{k}").split()
 
 
 @pytest.mark.parametrize("line", [
@@ -111,13 +116,18 @@ def test_project_top_cell_meters_every_block():
     text = (ROOT / "cells" / "eurythm.spice").read_text()
     metered = block_supply.metered_copy(text)
     assert set(metered.meters.values()) == set(block_supply.block_names())
-    blocks = set()
-    for line in block_supply.logical_lines(text):
+    count = 0
+    for line in block_supply.logical_lines(metered.text):
         tokens = line.split()
         if tokens and tokens[0].startswith("x"):
-            if block_supply.instance(tokens)[1] in block_supply.BLOCKS:
-                blocks.add(tokens[0])
-    assert {source.split(".")[-1].removeprefix("vmeter_") for source in metered.meters} == blocks
+            cell = block_supply.instance(tokens)[1]
+            if cell in block_supply.BLOCKS:
+                assert f"vdd_{block_supply.BLOCKS[cell]}" in tokens and "vdd" not in tokens
+                count += 1
+    own = block_supply.subcircuits(text)
+    assert count == sum(1 for line in block_supply.logical_lines(text)
+                        if line.startswith("x") and "vdd" in line.split()[1:]
+                        and block_supply.instance(line.split())[1] not in own)
 
 
 def window_run():
