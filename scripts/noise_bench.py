@@ -436,9 +436,6 @@ def edge_deck(env, tap_level, tap_amplitude):
         f"tran 5p {EDGE_PERIODS * period:.6g} 0 {EDGE_STEP}",
         f"write edges.raw {' '.join(saves)}",
         "destroy all",
-        "op",
-        "let gated_level = v(xlimiter0.ya)",
-        'echo "gated_level = $&gated_level"',
         noise_control("v(xlimiter0.ya)", "vtap0", FREQUENCY, "gated.raw"),
         ".endc",
         ".end",
@@ -585,8 +582,7 @@ def main():
     path, tap_amplitude = path_part(env, code)
 
     combiner_log = env.run("combiner", combiner_deck(env))
-    edge_log = env.run("edges", edge_deck(env, tap_level, tap_amplitude))
-    gated_level = read_figures(edge_log, ["gated_level"])["gated_level"]
+    env.run("edges", edge_deck(env, tap_level, tap_amplitude))
     data = read_raw(env.folder / "edges.raw")
     time, keep = unique_time(data["time"])
     window = time >= 1 / FREQUENCY
@@ -608,7 +604,6 @@ def main():
         print(f"pn_{name}_dbc = {level:.2f}")
     print(f"pn_100k_dbc = {decibel_sum(parts.values()):.2f}")
     print(f"pn_gated_dbc = {gated:.2f}")
-    print(f"gated_level_v = {gated_level:.3f}")
     print(f"noise bench CPU time {env.cpu_seconds:.0f} s at {env.corner}")
 
 
