@@ -91,7 +91,8 @@ takes 11.5 to 17 CPU minutes a corner and the spur bench 134 to 214 s a seed on 
 The datasheet has every figure with its bench and view, and the curves.
 
 The clock bench also prints each block's current over its measured window, read through a copy of
-the top cell in which every block draws its supply through a meter of its own. At tt:
+the top cell in which every block draws its supply through a meter of its own. At tt, from the
+same sign-off run (whole circuit, polyphase core extracted):
 
 | Block | Current at tt, uA (clock) | Share of the plan, uA |
 |---|---|---|
