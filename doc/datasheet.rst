@@ -410,10 +410,10 @@ the specification's rows rest on.
      - missed
    * - Carrier-to-spur ratio of the output edges, nominal devices, dB
      - 36 at least
-     - 46.5
+     - 46.1
      - 39.5
      - 41.1
-     - 43.7
+     - 43.6
      - clock, extracted core
      - met
    * - Edges and duty at 1.1 times over, %
@@ -427,7 +427,7 @@ the specification's rows rest on.
    * - Carrier-to-spur ratio at 1.1 times over, dB
      - 36 at least
      -
-     - 33.4
+     - 33.5
      - 35.1
      -
      - clock_high, extracted core
@@ -606,8 +606,8 @@ Curves
 
 The plots are made by ``scripts/datasheet_plots.py`` (``make plots``) from the folders that
 ``signoff run signoff/eurythm.toml`` leaves in ``build/signoff/eurythm``. Those in ``doc/plots``,
-and the figures in the tables above, come from one ``make signoff`` of this revision in the work
-tree. A clean-clone run of ``.ci/run`` gave the same figures.
+and the figures in the tables above, come from the clean-clone run of ``.ci/run`` of this
+revision.
 
 Open items
 ----------
@@ -618,7 +618,7 @@ SIGNOFF OPEN. In plain words:
 - The smallest limiter input is 32.6 to 34.5 mV at the release level against 60 mV. The drawn
   core's bus wiring loads each stage and quadrature node with 90 to 165 fF.
 - At 1.1 times over the output edges carry lines at 6 and 10 times the crystal frequency, at
-  33.4 and 35.1 dB at ss_cold and ss_hot against 36 dB. They come from the third harmonic that
+  33.5 and 35.1 dB at ss_cold and ss_hot against 36 dB. They come from the third harmonic that
   the core's clipping at 1.62 V and the followers put on the tap pairs.
 - The stretch phase-noise estimate is -114.5 to -117.9 dBc/Hz against -120 dBc/Hz. It gates
   nothing. The limiters and the filter's resistors set it, and both gain from larger taps.

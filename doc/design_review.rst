@@ -333,7 +333,7 @@ other block from its schematic.
        pairs is 86 to 128 ps, against 120 to 185 ps before). The new limiter loads its first
        stages differently, so the dividers were fitted again for equal gate amplitude and phase at
        tt, ff_cold and ss_hot (gate phases within 0.10 to 0.18 degree at every corner).
-     - systematic_spur (clock bench): 46.5, 39.5, 41.1 and 43.7 dB at tt, ss_cold, ss_hot and
+     - systematic_spur (clock bench): 46.1, 39.5, 41.1 and 43.6 dB at tt, ss_cold, ss_hot and
        ff_cold, against 34.9 dB at ff_cold before. The delay still follows amplitude, so the
        balance rests on the dividers.
    * - RV-18

@@ -280,7 +280,7 @@ Limiter delay following the tap amplitude
    weighing gate phase, gate amplitude and tap phase. The gate phases now agree within 0.10 to
    0.18 degree at every corner, and the preamplifier's gain has lowered the delay's dependence on
    amplitude (86 to 128 ps between the 65 and 90 mV pairs, against 120 to 185 ps). The clock bench
-   reads 46.5, 39.5, 41.1 and 43.7 dB at tt, ss_cold, ss_hot and ff_cold. Weighing the tap phase
+   reads 46.1, 39.5, 41.1 and 43.6 dB at tt, ss_cold, ss_hot and ff_cold. Weighing the tap phase
    more brought the fit back near the old values, with gate phases up to 0.29 degree at ss_hot.
    Leaving it out left the taps 14.7 ps rms apart at tt, over the filter's 12 ps share on the
    polyphase mismatch row. With the weight chosen they are 8 ps apart at tt, and that row reads

@@ -56,11 +56,11 @@ spur ratio and the search's cases come from the model, fed by transistor runs at
 | Supply current enabled, mA (clock) | 2 at most | 1.796 | 0.952 | 1.265 | 2.666 | met (row at tt) |
 | Supply current asleep, mA (clock, settling run) | | 1.622 | 0.805 | 1.108 | 2.476 | |
 | Runt pulses, enable included (clock) | 0 | 0 | 0 | 0 | 0 | met |
-| Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.5 | 39.5 | 41.1 | 43.7 | met |
+| Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.1 | 39.5 | 41.1 | 43.6 | met |
 | Smallest limiter input, mV (clock) | 60 at least | 33.4 | 33.9 | 32.6 | 34.5 | missed |
 | Pin common-mode drift, mV (clock) | 1 at most | 0.09 | 0.84 | 0.16 | 0.07 | met |
 | Edges and duty at 1.1 times over, % (clock_high) | 8 and 45 to 55 | | 8, 51.7 to 52.3 | 8, 51.3 to 51.9 | | met |
-| Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 33.4 | 35.1 | | missed |
+| Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 33.5 | 35.1 | | missed |
 | Carrier-to-spur ratio, worst and median of 20 seeds, dB (spur, model) | 24 at least | 30.2, 34.7 | | | | met |
 | Model spur level against the whole circuit at two seeds, dB (agree) | 3 at most | 1.21, 2.80 | | | | met |
 | Phase noise at 100 kHz, dBc/Hz, stretch, estimate from .noise (noise) | -120 at most | -116.4 | -117.4 | -114.5 | -117.9 | missed |
@@ -120,10 +120,10 @@ make plots             # the datasheet's curves from the last signoff run (needs
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
-and prints the pending list with its own wall and CPU time). With the mate-pair limiter, a
-clean-clone run of CI on the 8-core build machine took 20.1 minutes and 144 CPU minutes, against
-the aim of 30 minutes and about 175 CPU minutes, and `make signoff` in the busier work tree took
-26.8 minutes and 189.5 CPU minutes for the same figures. The earlier design's clean-clone runs took
+and prints the pending list with its own wall and CPU time). With the mate-pair limiter, three
+clean-clone runs of CI on the 8-core build machine took 12.1 to 20.1 minutes and 86 to 144 CPU
+minutes as the machine's speed varied, against the aim of 30 minutes and about 175 CPU minutes,
+and `make signoff` in the busier work tree took 26.8 minutes and 189.5 CPU minutes. The earlier design's clean-clone runs took
 19 to 32 minutes and 120 to 191 CPU minutes, and 70 minutes held to two cores (`taskset -c 0,1`).
 A two-core run of this revision was not made. At its CPU time it scales to roughly 80 to 100
 minutes, inside the 120-minute limit, an estimate that was not run.
