@@ -18,7 +18,7 @@ clock-high-fast: layout
 CROSSINGS := ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
 
 crossings: layout
-	signoff sim benches/crossings.toml xo detector bandgap_loop bandgap_start polyphase limiter limiter_loop limcomb \
+	signoff sim benches/crossings.toml xo detector bandgap_loop bandgap_start polyphase limiter limiter_loop limcomb enable \
 		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 layout: build/layout/polyphase.gds

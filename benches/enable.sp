@@ -47,14 +47,14 @@ vs15 s15 0 dc {vcm} sin({vcm} {amp*odd} 49.9meg {15/16/49.9meg} 0 0)
 rs15 s15 p15 {rsource}
 
 * LIMITERS
-xlim0 p0 p8 l0 l8 en vdd 0 limiter
-xlim1 p1 p9 l1 l9 en vdd 0 limiter
-xlim2 p2 p10 l2 l10 en vdd 0 limiter
-xlim3 p3 p11 l3 l11 en vdd 0 limiter
-xlim4 p4 p12 l4 l12 en vdd 0 limiter
-xlim5 p5 p13 l5 l13 en vdd 0 limiter
-xlim6 p6 p14 l6 l14 en vdd 0 limiter
-xlim7 p7 p15 l7 l15 en vdd 0 limiter
+xlim0 p0 p8 l0 l8 run vdd 0 limiter
+xlim1 p1 p9 l1 l9 run vdd 0 limiter
+xlim2 p2 p10 l2 l10 run vdd 0 limiter
+xlim3 p3 p11 l3 l11 run vdd 0 limiter
+xlim4 p4 p12 l4 l12 run vdd 0 limiter
+xlim5 p5 p13 l5 l13 run vdd 0 limiter
+xlim6 p6 p14 l6 l14 run vdd 0 limiter
+xlim7 p7 p15 l7 l15 run vdd 0 limiter
 * The amplifiers' bias loops start near their running point, as on the limiter bench.
 .ic v(xlim0.fa)={vdd/2} v(xlim0.fb)={vdd/2} v(xlim0.ea)={vdd/2} v(xlim0.eb)={vdd/2}
 .ic v(xlim1.fa)={vdd/2} v(xlim1.fb)={vdd/2} v(xlim1.ea)={vdd/2} v(xlim1.eb)={vdd/2}
@@ -66,7 +66,8 @@ xlim7 p7 p15 l7 l15 en vdd 0 limiter
 .ic v(xlim7.fa)={vdd/2} v(xlim7.fb)={vdd/2} v(xlim7.ea)={vdd/2} v(xlim7.eb)={vdd/2}
 
 * WIRES
-* About 50 um from each tap to its limiter and 80 um from each limiter to the combiner.
+* About 50 um from each tap to its limiter, 80 um from each limiter to the combiner, 100 um of en
+* and 300 um of run.
 cwire_p0 p0 0 5f
 cwire_p1 p1 0 5f
 cwire_p2 p2 0 5f
@@ -99,10 +100,11 @@ cwire_l12 l12 0 8f
 cwire_l13 l13 0 8f
 cwire_l14 l14 0 8f
 cwire_l15 l15 0 8f
-cwire_en en 0 30f
+cwire_en en 0 10f
+cwire_run run 0 30f
 
 * COMBINER
-xcomb l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vdd 0 combiner
+xcomb l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en run clk_out vdd 0 combiner
 cload clk_out 0 50f
 
 .control

@@ -30,16 +30,16 @@ xfilter outp outn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vss poly
 * of the 45 degree taps (k = 2 mod 4). Their values come from a fit of gate amplitude, gate phase
 * and tap phase on the polyphase bench with the extracted filter at tt, ff_cold and ss_hot, and must
 * be fitted again whenever the filter is redrawn.
-xlimiter0 p0 p8 l0 l8 en vdd vss limiter coupling=4.026 shunt=2.568 bias=389.4
-xlimiter1 p1 p9 l1 l9 en vdd vss limiter coupling=5.953 shunt=2.272 bias=253.2
-xlimiter2 p2 p10 l2 l10 en vdd vss limiter
-xlimiter3 p3 p11 l3 l11 en vdd vss limiter coupling=5.363 shunt=2.247 bias=292.7
-xlimiter4 p4 p12 l4 l12 en vdd vss limiter coupling=4.026 shunt=2.568 bias=389.4
-xlimiter5 p5 p13 l5 l13 en vdd vss limiter coupling=5.953 shunt=2.272 bias=253.2
-xlimiter6 p6 p14 l6 l14 en vdd vss limiter
-xlimiter7 p7 p15 l7 l15 en vdd vss limiter coupling=5.363 shunt=2.247 bias=292.7
+xlimiter0 p0 p8 l0 l8 run vdd vss limiter coupling=4.026 shunt=2.568 bias=389.4
+xlimiter1 p1 p9 l1 l9 run vdd vss limiter coupling=5.953 shunt=2.272 bias=253.2
+xlimiter2 p2 p10 l2 l10 run vdd vss limiter
+xlimiter3 p3 p11 l3 l11 run vdd vss limiter coupling=5.363 shunt=2.247 bias=292.7
+xlimiter4 p4 p12 l4 l12 run vdd vss limiter coupling=4.026 shunt=2.568 bias=389.4
+xlimiter5 p5 p13 l5 l13 run vdd vss limiter coupling=5.953 shunt=2.272 bias=253.2
+xlimiter6 p6 p14 l6 l14 run vdd vss limiter
+xlimiter7 p7 p15 l7 l15 run vdd vss limiter coupling=5.363 shunt=2.247 bias=292.7
 * COMBINER
-xcombiner l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en clk_out vdd vss combiner
+xcombiner l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 en run clk_out vdd vss combiner
 
 * WIRING
 * Estimated wire loads until the core is drawn: about 50 um from each tap to its limiter
@@ -78,6 +78,7 @@ cwire_l14 l14 vss 8f
 cwire_l15 l15 vss 8f
 cwire_outp outp vss 10f
 cwire_outn outn vss 10f
-* en to sixteen limiters and the combiner, about 300 um
-cwire_en en vss 30f
+* en to the combiner, about 100 um, and run to sixteen limiters, about 300 um
+cwire_en en vss 10f
+cwire_run run vss 30f
 .ends eurythm_clock

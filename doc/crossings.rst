@@ -7,7 +7,8 @@ ff at 1.62 V and 105 C with low R and C (ff_hot_low), ss at 1.62 V and -40 C wit
 are in ``benches/crossings.toml``, which includes the sign-off configuration, and ``make
 crossings`` runs the benches there. Every figure below is from the schematic netlists. The
 polyphase, limiter, limiter_loop and limcomb figures are from the mate-pair limiter with its
-input dividers fitted again.
+input dividers fitted again, and the limcomb and enable figures from the combiner whose flop
+orders en.
 
 Oscillator, detector and bandgap
 --------------------------------
@@ -121,9 +122,10 @@ in the failure notes (extracted filter short of the limiter floor).
 Limiters and combiner
 ---------------------
 
-Run: ``signoff sim benches/crossings.toml limcomb --corner
-ff_hot_low,ss_cold_rc_low,ff_hot_rc_high``. The limcomb bench drives sixteen limiters and the
-combiner from ideal phases through 25 kOhm, the odd phases 1.083 times larger.
+Run: ``signoff sim benches/crossings.toml limcomb enable --corner
+ff_hot_low,ss_cold_rc_low,ff_hot_rc_high``. The limcomb and enable benches drive sixteen limiters
+and the combiner from ideal phases through 25 kOhm, the odd phases 1.083 times larger. The enable
+bench raises and lowers en eight times, an eighth of an output period later each time.
 
 .. list-table::
    :header-rows: 1
@@ -132,30 +134,42 @@ combiner from ideal phases through 25 kOhm, the odd phases 1.083 times larger.
      - ff_hot_low
      - ss_cold_rc_low
      - ff_hot_rc_high
-   * - Rising edges in each period
+   * - Rising edges in each period (limcomb)
      - 8
      - 8
      - 8
-   * - Duty, %
-     - 50.02 to 50.04
-     - 51.34 to 51.42
-     - 49.81 to 49.84
-   * - Wake, ns
-     - 1.09
-     - 1.66
-     - 1.80
-   * - Edges before enable
+   * - Duty, % (limcomb)
+     - 49.66 to 49.69
+     - 50.90 to 50.95
+     - 49.45 to 49.47
+   * - Wake, ns (limcomb)
+     - 6.14
+     - 6.72
+     - 4.34
+   * - Edges before enable (limcomb)
      - 0
      - 0
      - 0
-   * - Spacing error of the limiter outputs, ps
-     - 17.5
-     - 22.5
-     - 24.2
-   * - Supply current of limiters and combiner, uA
+   * - Spacing error of the limiter outputs, ps (limcomb)
+     - 17.9
+     - 21.9
+     - 24.1
+   * - Supply current of limiters and combiner, uA (limcomb)
      - 1332
      - 572
      - 2139
+   * - Duty of every period from the first after enable, % (enable, limit 45 to 55)
+     - 49.64 to 49.69
+     - 50.84 to 50.97
+     - 49.32 to 49.75
+   * - Last pulse after disable, % of the period (enable, limit 45 to 55)
+     - 49.66 to 49.72
+     - 50.79 to 50.89
+     - 49.47 to 49.55
+   * - First rising edge after en rises, ns (enable)
+     - 4.76 to 6.95
+     - 5.34 to 7.53
+     - 3.88 to 6.07
 
 The spacing error comes from the limiter's delay following its input amplitude. The limcomb
 bench gives every limiter the 45 degree taps' divider, while its odd phases are 1.083 times

@@ -50,7 +50,8 @@ Ports
      - Oscillator Gm code, from gm_search
    * - en
      - input
-     - 1 runs the limiters' last stages and the combiner. clk_out starts with a whole pulse.
+     - 1 runs the limiters' last stages and the combiner. clk_out starts and stops with a whole
+       pulse.
    * - trip
      - output
      - Crystal amplitude above the detector threshold (asserts at 0.91 to 0.97 V and releases at
@@ -136,9 +137,18 @@ Sleep and wake
 With en low the crystal, xo_core, bias, detector, driver, polyphase filter and every self-biased
 limiter stage keep running. Only the limiters' gated NAND and output inverter and the combiner
 stop, and clk_out is held low. Every coupling node therefore holds its bias for any length of
-sleep, and the output is correct a few nanoseconds after en rises. en reaches the output gate
-through a latch that is transparent only while the combined clock is low, so enable never cuts a
-pulse short.
+sleep, and the output is correct a few nanoseconds after en rises.
+
+The combiner orders the change. When en rises, its run output starts the limiters' gated stages
+at once, and en reaches the output gate through a delay line of about 2.4 ns at tt and a flop
+that takes it on a falling edge of the combined clock. The gate therefore opens while the
+combined clock is low and the XOR tree is already running, so the first pulse is whole. When en
+falls, the flop closes the gate on a falling edge in the same way, and run keeps the limiters
+going until then, so the last pulse is whole too and a disable cuts no pulse short. clk_out's
+first rising edge comes 3.5 to 8.1 ns after en rises, and its last falling edge 2.6 to 7.3 ns
+after en falls, over the four corners (enable bench, schematic). If en stays low for 10 to 35 ns,
+the flop is also cleared directly, so that a flop left set at power-up cannot hold clk_out high
+while the XOR tree stands still.
 
 Benches
 -------
@@ -202,6 +212,12 @@ table says otherwise.
    * - limiter_loop
      - One mate pair at 60 mV, 20 fC kicked into one decision amplifier's bias loop while it
        runs, and the delay error over the 15 periods after it.
+   * - enable
+     - Sixteen limiters and the combiner fed from ideal phases through 25 kOhm, 300 ns asleep,
+       then en raised for 6 output periods and lowered for 6.125, eight times, so that each
+       enable and disable falls an eighth of an output period later against the phases. The
+       duty of every output period from the first rising edge after each enable, the last
+       pulse's high time after each disable, and the delays of the first and last edges.
 
 Planted faults (``tests/faults/``) are applied to a copy of the project by the sign-off run:
 one Gm DAC unit drawn at twice its width (caught by the DAC step row on xo_dac), a limiter
@@ -383,6 +399,22 @@ the specification's rows rest on.
      - 0
      - 0
      - clock, extracted core
+     - met
+   * - Duty of every output period from the first after enable, eight phases of en, %
+     - 45 to 55
+     - 49.68 to 49.92
+     - 50.55 to 51.07
+     - 49.69 to 50.01
+     - 49.51 to 49.73
+     - enable, schematic
+     - met
+   * - Last pulse after disable, eight phases of en, % of the output period
+     - 45 to 55
+     - 49.71 to 49.76
+     - 50.75 to 51.07
+     - 49.75 to 49.86
+     - 49.57 to 49.64
+     - enable, schematic
      - met
    * - Pin common-mode drift over the run, mV
      - 1 at most

@@ -264,9 +264,9 @@ measured (RV-1 to RV-12).
      - en gates the output buffer regardless of the combined clock's phase, so an enable can
        leave a runt.
      - medium
-     - A latch passes en to the output gate only while the combined clock is low. en also blocks
-       the gate at once, so a disable can shorten the last pulse.
-     - clock bench, own row runts (0 at every corner).
+     - A flop clocked from g switches the gate only while g is low, once the limiters run, and
+       keeps them running until the gate is closed.
+     - enable bench (own rows enable_duty and disable_pulse), clock bench (own row runts).
    * - RV-12
      - A met row can read as unmeasured when it is far under its limit.
      - low

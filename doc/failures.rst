@@ -286,6 +286,38 @@ Limiter delay following the tap amplitude
    polyphase mismatch row. With the weight chosen they are 8 ps apart at tt, and that row reads
    6.0 to 11.9 ps over its 20 seeds, close to its limit.
 
+First pulse after an enable cut short
+   With en low the limiters' gated NANDs hold both outputs of every mate pair low, so the XOR
+   tree idled with g, gb and gd high. The enable latch's pull-down side needed only gb high, so
+   the latch opened as soon as en rose, and the output NAND, which already saw gd high, started a
+   pulse before the limiters' edges reached the tree. The clock bench raised en once, at a phase
+   where that pulse happened to be whole. The enable bench raises en at eight phases an eighth of
+   an output period apart, and its first periods read 20.8 to 56.9% at tt, 39.6 to 54.1% at
+   ss_cold, 27.2 to 65.6% at ss_hot and 15.1 to 56.5% at ff_cold. en also blocked the output
+   NAND directly, so the last pulse after a disable was 7.2 to 51.5% of the period.
+
+   The combiner now orders en. Its run output starts the limiters' gated stages when en rises,
+   and en reaches the output gate through a delay line and a master-slave flop clocked from g
+   alone, so the gate opens only while g is low and the tree is running. When en falls, run holds
+   the limiters until the flop has closed the gate. A line of four inverters with 2 um channels
+   took 5.8 ns at tt and put the first edge up to 13.1 ns after en at ss_hot. With 1 um channels
+   it took 1.6 ns, only 1.7 times the tree's start after run at ss_cold. Six inverters with 1 um
+   channels take 2.4 ns at tt and at least 3.8 times the tree's start at every corner.
+
+   With that flop the limcomb bench at ff_hot_rc_high (``benches/crossings.toml``) counted one
+   clk_out edge before enable, because its operating point left the flop set with en low. With
+   the tree standing still, as before the crystal has built up, the same state would hold
+   clk_out high. A second line of four inverters with 2 um channels behind enl cleared both
+   latches once it had fallen, but at ss_hot it still held the low level of the previous disable
+   when en fell again 15.4 ns later, so it cleared the flop at once and cut the last pulse to
+   11.1%. The clear now comes from a 50 fF node that a long pfet charges while en is low and an
+   nfet empties as soon as en rises, so it acts only after en has stayed low for 10 to 35 ns. A
+   first cut of that node took the name of the tree's level-one output c and shorted it, which
+   the enable bench showed as duties of 7.8 to 90.2%.
+
+   The enable bench now reads 49.5 to 51.1% for every period and 49.6 to 51.1% for the last
+   pulse at the four corners, and the clock bench's wake at tt is 5.4 ns (0.39 ns before).
+
 Benches
 -------
 

@@ -26,7 +26,7 @@ def enable_edges(time, enable, vdd):
 
 
 def cycle_figures(rising, falling, start, stop):
-    """Duties of the output periods and the last pulse's high time in [start, stop).
+    """Duties of the output periods in [start, stop), the last pulse's high time and end.
 
     The periods run from each rising edge to the next, the first rising edge after
     start included. A pulse still high at stop is taken as high until stop, so an
@@ -43,26 +43,28 @@ def cycle_figures(rising, falling, start, stop):
         highs.append((down[0] if down.size else stop) - up)
     periods = np.diff(ups)
     duties = [100.0 * high / period for high, period in zip(highs[:-1], periods)]
-    return duties, float(highs[-1]), periods, float(ups[0] - start)
+    return duties, float(highs[-1]), periods, float(ups[0] - start), float(ups[-1] + highs[-1])
 
 
 def figures(time, clock, enable, vdd):
-    """Per enable: duty of every output period, first edge's delay and the last pulse's width.
+    """Per enable: duty of every output period, the first edge's delay from en rising, the
+    last pulse's width and the delay of its end from en falling.
 
     The last pulse's width is given against the median output period of the whole run.
     """
     time = np.asarray(time, dtype=float)
-    rise, _ = enable_edges(time, enable, vdd)
+    rise, fall = enable_edges(time, enable, vdd)
     rising, falling = edges.crossings(time, clock, 0.5 * vdd, 0.05 * vdd)
     if np.any(rising < rise[0]):
         raise edges.MeasurementError("clk_out rose before the first enable")
     stops = np.append(rise[1:], time[-1])
     cycles = [cycle_figures(rising, falling, start, stop) for start, stop in zip(rise, stops)]
-    period = float(np.median(np.concatenate([periods for _, _, periods, _ in cycles])))
+    period = float(np.median(np.concatenate([cycle[2] for cycle in cycles])))
     return {
-        "enable_duty_pct": [duty for duties, _, _, _ in cycles for duty in duties],
-        "disable_pulse_pct": [100.0 * last / period for _, last, _, _ in cycles],
-        "first_edge_ns": [1e9 * delay for _, _, _, delay in cycles],
+        "enable_duty_pct": [duty for cycle in cycles for duty in cycle[0]],
+        "disable_pulse_pct": [100.0 * cycle[1] / period for cycle in cycles],
+        "first_edge_ns": [1e9 * cycle[3] for cycle in cycles],
+        "last_edge_ns": [1e9 * (cycle[4] - low) for cycle, low in zip(cycles, fall)],
         "runts": edges.runts(time, clock, vdd, rising),
         "period_ns": 1e9 * period,
     }
@@ -80,7 +82,7 @@ def main():
             raise edges.MeasurementError(f"enable.raw lacks {name}")
     time, keep = unique_time(data["time"])
     result = figures(time, data["v(clk_out)"][keep], data["v(en)"][keep], vdd)
-    for name in ("enable_duty_pct", "disable_pulse_pct", "first_edge_ns"):
+    for name in ("enable_duty_pct", "disable_pulse_pct", "first_edge_ns", "last_edge_ns"):
         for value in result[name]:
             print(f"{name} = {value:.3f}")
     print(f"runts = {result['runts']}")

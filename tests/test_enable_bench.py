@@ -55,6 +55,8 @@ def test_whole_pulses():
     assert result["enable_duty_pct"] == pytest.approx([50.0] * 32, abs=0.2)
     assert result["disable_pulse_pct"] == pytest.approx([50.0] * 8, abs=0.2)
     assert result["first_edge_ns"] == pytest.approx([1.2] * 8, abs=0.01)
+    # the last pulse ends 1.2 + 4 * 2.5 + 1.25 ns after en rises, 15 ns before en falls
+    assert result["last_edge_ns"] == pytest.approx([-2.55] * 8, abs=0.01)
     assert result["period_ns"] == pytest.approx(2.5, abs=0.005)
     assert result["runts"] == 0
 
@@ -77,6 +79,7 @@ def test_last_pulse_of_one_disable(last):
     result = enable_bench.figures(*run(last=last), VDD)
     assert result["disable_pulse_pct"][3] == pytest.approx(100 * last, abs=0.2)
     assert result["disable_pulse_pct"][2] == pytest.approx(50.0, abs=0.2)
+    assert result["last_edge_ns"][3] == pytest.approx(-2.55 + 2.5 * (last - 0.5), abs=0.01)
 
 
 def test_output_left_high_until_the_next_enable_reads_long():

@@ -12,8 +12,8 @@ resistors and capacitors, so nothing is tuned.
 
 ```
  xtal_p ─┬─ xo_core ──┬─► driver ─► polyphase ──p0..p15──► 16 x limiter ──l0..l15──► combiner ─► clk_out
- xtal_n ─┘     ▲      │             (4-stage RC                (en gates the            (en through   400 MHz, 50 fF
-               │      │              + equal-impedance          last stage)             a latch)
+ xtal_n ─┘     ▲      │             (4-stage RC                (gated last              (en through   400 MHz, 50 fF
+               │      │              + equal-impedance          stage)                  a flop)
                │      │              dividers, drawn)
                │      ├─► detector ─► trip, over ─────┐
                │      └─► reference limiter ─► ref_clk ┴─► gm_search (RTL) ─► done, weak
@@ -56,6 +56,8 @@ spur ratio and the search's cases come from the model, fed by transistor runs at
 | Supply current enabled, mA (clock) | 2 at most | 1.796 | 0.952 | 1.265 | 2.666 | met (row at tt) |
 | Supply current asleep, mA (clock, settling run) | | 1.622 | 0.805 | 1.108 | 2.476 | |
 | Runt pulses, enable included (clock) | 0 | 0 | 0 | 0 | 0 | met |
+| Duty of every output period from the first after enable, eight phases of en, % (enable) | 45 to 55 | 49.68 to 49.92 | 50.55 to 51.07 | 49.69 to 50.01 | 49.51 to 49.73 | met |
+| Last pulse after disable, eight phases of en, % of the output period (enable) | 45 to 55 | 49.71 to 49.76 | 50.75 to 51.07 | 49.75 to 49.86 | 49.57 to 49.64 | met |
 | Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.1 | 39.5 | 41.1 | 43.6 | met |
 | Smallest limiter input, mV (clock) | 60 at least | 33.4 | 33.9 | 32.6 | 34.5 | missed |
 | Pin common-mode drift, mV (clock) | 1 at most | 0.09 | 0.84 | 0.16 | 0.07 | met |
