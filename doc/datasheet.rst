@@ -384,7 +384,7 @@ the specification's rows rest on.
      - ff_cold
      - Bench and view
      - Status
-   * - Runt pulses, enable included
+   * - Runt pulses, which cross mid-rail without reaching 90% of the supply, enable included
      - 0
      - 0
      - 0

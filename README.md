@@ -55,7 +55,7 @@ spur ratio and the search's cases come from the model, fed by transistor runs at
 | Correct output after enable, ns (clock) | 100 at most | 0.39 | 2.65 | 0.58 | 0.27 | met |
 | Supply current enabled, mA (clock) | 2 at most | 1.796 | 0.952 | 1.265 | 2.666 | met (row at tt) |
 | Supply current asleep, mA (clock, settling run) | | 1.622 | 0.805 | 1.108 | 2.476 | |
-| Runt pulses, enable included (clock) | 0 | 0 | 0 | 0 | 0 | met |
+| Runt pulses, which cross mid-rail without reaching 90% of the supply, enable included (clock) | 0 | 0 | 0 | 0 | 0 | met |
 | Duty of every output period from the first after enable, eight phases of en, % (enable) | 45 to 55 | 49.68 to 49.92 | 50.55 to 51.07 | 49.69 to 50.01 | 49.51 to 49.73 | met |
 | Last pulse after disable, eight phases of en, % of the output period (enable) | 45 to 55 | 49.71 to 49.76 | 50.75 to 51.07 | 49.75 to 49.86 | 49.57 to 49.64 | met |
 | Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.1 | 39.5 | 41.1 | 43.6 | met |
