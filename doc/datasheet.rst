@@ -263,18 +263,18 @@ Specification
      - met
    * - Duty of every output period, %
      - 45 to 55
-     - 50.9 to 51.2
-     - 51.6 to 52.1
-     - 51.4 to 51.8
-     - 50.4 to 50.7
+     - 50.5 to 50.8
+     - 51.4 to 51.9
+     - 50.8 to 51.3
+     - 50.1 to 50.4
      - clock, extracted core
      - met
    * - Correct output after enable, ns
      - 100 at most
-     - 0.39
-     - 2.65
-     - 0.58
-     - 0.27
+     - 5.38
+     - 7.74
+     - 8.11
+     - 5.39
      - clock, extracted core
      - met
    * - Supply current enabled, mA
@@ -303,7 +303,7 @@ Specification
      - met
    * - Carrier-to-spur ratio, worst of 20 seeds, dB
      - 24 at least
-     - 30.2 (median 34.7)
+     - 30.2 (median 34.8)
      -
      -
      -
@@ -311,7 +311,7 @@ Specification
      - met
    * - Model against transistors at two seeds, dB
      - 3 at most
-     - 1.21, 2.80
+     - 2.03, 2.39
      -
      -
      -
@@ -419,7 +419,7 @@ the specification's rows rest on.
    * - Pin common-mode drift over the run, mV
      - 1 at most
      - 0.09
-     - 0.84
+     - 0.85
      - 0.16
      - 0.07
      - clock, extracted core
@@ -428,7 +428,7 @@ the specification's rows rest on.
      - 1 at most
      - 0.05
      - 0.03
-     - 0.05
+     - 0.06
      - 0.03
      - clock, extracted core
      - met
@@ -442,25 +442,25 @@ the specification's rows rest on.
      - missed
    * - Carrier-to-spur ratio of the output edges, nominal devices, dB
      - 36 at least
-     - 46.1
-     - 39.5
-     - 41.1
-     - 43.6
+     - 46.4
+     - 40.1
+     - 40.3
+     - 43.7
      - clock, extracted core
      - met
    * - Edges and duty at 1.1 times over, %
      - 8, 45 to 55
      -
-     - 8, 51.7 to 52.3
-     - 8, 51.3 to 51.9
+     - 8, 51.5 to 52.0
+     - 8, 50.6 to 51.3
      -
      - clock_high, extracted core
      - met
    * - Carrier-to-spur ratio at 1.1 times over, dB
      - 36 at least
      -
-     - 33.5
-     - 35.1
+     - 33.7
+     - 35.2
      -
      - clock_high, extracted core
      - missed
@@ -595,7 +595,7 @@ the specification's rows rest on.
    * - Supply current of each block at tt, uA: xo_core, bias with detector and reference
        limiter, driver, limiters, combiner
      -
-     - 25, 65, 482, 1094, 130
+     - 25, 65, 482, 1094, 131
      -
      -
      -
@@ -650,7 +650,7 @@ SIGNOFF OPEN. In plain words:
 - The smallest limiter input is 32.6 to 34.5 mV at the release level against 60 mV. The drawn
   core's bus wiring loads each stage and quadrature node with 90 to 165 fF.
 - At 1.1 times over the output edges carry lines at 6 and 10 times the crystal frequency, at
-  33.5 and 35.1 dB at ss_cold and ss_hot against 36 dB. They come from the third harmonic that
+  33.7 and 35.2 dB at ss_cold and ss_hot against 36 dB. They come from the third harmonic that
   the core's clipping at 1.62 V and the followers put on the tap pairs.
 - The stretch phase-noise estimate is -114.5 to -117.9 dBc/Hz against -120 dBc/Hz. It gates
   nothing. The limiters and the filter's resistors set it, and both gain from larger taps.

@@ -56,7 +56,7 @@ First review
      - high
      - Driver and limiter first stages run in sleep. en gates only second stages and combiner.
      - wake row (clock.settle_ns) at every corner, and the agree bench's settle_ns at its two
-       mismatch seeds (2.26 and 2.21 ns).
+       mismatch seeds (5.39 and 5.38 ns).
    * - DR-5
      - Whole-circuit runs that start from the operating point measure a common-mode transient.
      - medium
@@ -233,8 +233,8 @@ measured (RV-1 to RV-12).
      - high
      - Every self-biased stage runs in sleep, the comparator amplifiers included, and en gates
        only a NAND and the output inverter.
-     - wake row at every corner (2.0 to 4.2 ns), limiter bench (own row limiter_wake, 1.9 to
-       3.5 ns against 30). The planted fault limiter_sleep_bias, which opens the first stage's
+     - wake row at every corner (5.4 to 8.1 ns), limiter bench (own row limiter_wake, 2.8 to
+       4.7 ns against 30). The planted fault limiter_sleep_bias, which opens the first stage's
        loop in sleep, is caught by limiter_wake.
    * - RV-9
      - A window rule written with the nominal trip level allows a limit cycle.
@@ -303,7 +303,7 @@ other block from its schematic.
        follows the mean of their own outputs. Standard-threshold p inputs in the complementary
        amplifier starve at ss_cold, as the review expected.
      - limiter bench (limiter_rise_sigma and limiter_fall_sigma: 18.6 and 21.4 ps over the 20
-       seeds at tt, 16.9 and 18.9 ps over 40 other seeds), spur bench (spur row: 30.2 dB at the worst of 20 seeds and 34.7 dB at the median, against
+       seeds at tt, 16.9 and 18.9 ps over 40 other seeds), spur bench (spur row: 30.2 dB at the worst of 20 seeds and 34.8 dB at the median, against
        18.8 dB before).
        At ss_cold the same 20 seeds read 32.3 and 52.2 ps, which no row holds (LR-3).
    * - RV-14
@@ -333,7 +333,7 @@ other block from its schematic.
        pairs is 86 to 128 ps, against 120 to 185 ps before). The new limiter loads its first
        stages differently, so the dividers were fitted again for equal gate amplitude and phase at
        tt, ff_cold and ss_hot (gate phases within 0.10 to 0.18 degree at every corner).
-     - systematic_spur (clock bench): 46.1, 39.5, 41.1 and 43.6 dB at tt, ss_cold, ss_hot and
+     - systematic_spur (clock bench): 46.4, 40.1, 40.3 and 43.7 dB at tt, ss_cold, ss_hot and
        ff_cold, against 34.9 dB at ff_cold before. The delay still follows amplitude, so the
        balance rests on the dividers.
    * - RV-18

@@ -51,20 +51,20 @@ spur ratio and the search's cases come from the model, fed by transistor runs at
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Rising edges per crystal period (clock) | exactly 8 | 8 | 8 | 8 | 8 | met |
-| Duty of every output period, % (clock) | 45 to 55 | 50.9 to 51.2 | 51.6 to 52.1 | 51.4 to 51.8 | 50.4 to 50.7 | met |
-| Correct output after enable, ns (clock) | 100 at most | 0.39 | 2.65 | 0.58 | 0.27 | met |
+| Duty of every output period, % (clock) | 45 to 55 | 50.5 to 50.8 | 51.4 to 51.9 | 50.8 to 51.3 | 50.1 to 50.4 | met |
+| Correct output after enable, ns (clock) | 100 at most | 5.38 | 7.74 | 8.11 | 5.39 | met |
 | Supply current enabled, mA (clock) | 2 at most | 1.796 | 0.952 | 1.265 | 2.666 | met (row at tt) |
 | Supply current asleep, mA (clock, settling run) | | 1.622 | 0.805 | 1.108 | 2.476 | |
 | Runt pulses, which cross mid-rail without reaching 90% of the supply, enable included (clock) | 0 | 0 | 0 | 0 | 0 | met |
 | Duty of every output period from the first after enable, eight phases of en, % (enable) | 45 to 55 | 49.68 to 49.92 | 50.55 to 51.07 | 49.69 to 50.01 | 49.51 to 49.73 | met |
 | Last pulse after disable, eight phases of en, % of the output period (enable) | 45 to 55 | 49.71 to 49.76 | 50.75 to 51.07 | 49.75 to 49.86 | 49.57 to 49.64 | met |
-| Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.1 | 39.5 | 41.1 | 43.6 | met |
+| Carrier-to-spur ratio of the output edges, nominal devices, dB (clock) | 36 at least | 46.4 | 40.1 | 40.3 | 43.7 | met |
 | Smallest limiter input, mV (clock) | 60 at least | 33.4 | 33.9 | 32.6 | 34.5 | missed |
-| Pin common-mode drift, mV (clock) | 1 at most | 0.09 | 0.84 | 0.16 | 0.07 | met |
-| Edges and duty at 1.1 times over, % (clock_high) | 8 and 45 to 55 | | 8, 51.7 to 52.3 | 8, 51.3 to 51.9 | | met |
-| Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 33.5 | 35.1 | | missed |
-| Carrier-to-spur ratio, worst and median of 20 seeds, dB (spur, model) | 24 at least | 30.2, 34.7 | | | | met |
-| Model spur level against the whole circuit at two seeds, dB (agree) | 3 at most | 1.21, 2.80 | | | | met |
+| Pin common-mode drift, mV (clock) | 1 at most | 0.09 | 0.85 | 0.16 | 0.07 | met |
+| Edges and duty at 1.1 times over, % (clock_high) | 8 and 45 to 55 | | 8, 51.5 to 52.0 | 8, 50.6 to 51.3 | | met |
+| Carrier-to-spur ratio at 1.1 times over, dB (clock_high) | 36 at least | | 33.7 | 35.2 | | missed |
+| Carrier-to-spur ratio, worst and median of 20 seeds, dB (spur, model) | 24 at least | 30.2, 34.8 | | | | met |
+| Model spur level against the whole circuit at two seeds, dB (agree) | 3 at most | 2.03, 2.39 | | | | met |
 | Phase noise at 100 kHz, dBc/Hz, stretch, estimate from .noise (noise) | -120 at most | -116.4 | -117.4 | -114.5 | -117.9 | missed |
 | Limiter random edge error, rise and fall, ps (limiter, 20 seeds) | 22 at most | 18.6, 21.4 | | | | met |
 | Limiter wake, ns (limiter) | 30 at most | 3.7 | 4.7 | 4.7 | 2.8 | met |
@@ -122,10 +122,11 @@ make plots             # the datasheet's curves from the last signoff run (needs
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
-and prints the pending list with its own wall and CPU time). With the mate-pair limiter, three
-clean-clone runs of CI on the 8-core build machine took 12.1 to 20.1 minutes and 86 to 144 CPU
-minutes as the machine's speed varied, against the aim of 30 minutes and about 175 CPU minutes,
-and `make signoff` in the busier work tree took 26.8 minutes and 189.5 CPU minutes. The earlier design's clean-clone runs took
+and prints the pending list with its own wall and CPU time). With the combiner's ordered enable
+and the enable bench, a clean-clone run of CI on the 8-core build machine took 23.1 minutes and
+152 CPU minutes, against the aim of 30 minutes and about 175 CPU minutes. Before them, with the
+mate-pair limiter, three clean-clone runs took 12.1 to 20.1 minutes and 86 to 144 CPU minutes as
+the machine's speed varied. The earlier design's clean-clone runs took
 19 to 32 minutes and 120 to 191 CPU minutes, and 70 minutes held to two cores (`taskset -c 0,1`).
 A two-core run of this revision was not made. At its CPU time it scales to roughly 80 to 100
 minutes, inside the 120-minute limit, an estimate that was not run.
