@@ -69,8 +69,8 @@ cw_gb gb vss 2f
 
 * ENABLE ORDER
 * run starts the limiters as soon as en rises, but en reaches the flop only through the delay
-* line, once the tree is running. When en falls, run holds until the flop has closed the gate,
-* so the limiters stop only behind a low clk_out.
+* line, once the tree is running. When en falls after el has risen, run holds until the flop has
+* closed the gate, so the limiters stop only behind a low clk_out.
 xrn1 runb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; run = en or el
 xrn2 runb el vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp1 rp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

@@ -51,7 +51,7 @@ Ports
    * - en
      - input
      - 1 runs the limiters' last stages and the combiner. clk_out starts and stops with a whole
-       pulse.
+       pulse if en stays high until after clk_out's first rising edge (Sleep and wake).
    * - trip
      - output
      - Crystal amplitude above the detector threshold (asserts at 0.91 to 0.97 V and releases at
@@ -65,7 +65,8 @@ Ports
      - Crystal-frequency clock for gm_search
    * - clk_out
      - output
-     - 400 MHz into 50 fF, low while en is low
+     - 400 MHz into 50 fF. Low from the end of its last whole pulse after en falls to its first
+       rising edge after en rises.
 
 gm_search runs on ref_clk and has these ports.
 
@@ -139,16 +140,21 @@ limiter stage keep running. Only the limiters' gated NAND and output inverter an
 stop, and clk_out is held low. Every coupling node therefore holds its bias for any length of
 sleep, and the output is correct a few nanoseconds after en rises.
 
-The combiner orders the change. When en rises, its run output starts the limiters' gated stages
-at once, and en reaches the output gate through a delay line of about 2.4 ns at tt and a flop
-that takes it on a falling edge of the combined clock. The gate therefore opens while the
-combined clock is low and the XOR tree is already running, so the first pulse is whole. When en
-falls, the flop closes the gate on a falling edge in the same way, and run keeps the limiters
-going until then, so the last pulse is whole too and a disable cuts no pulse short. clk_out's
-first rising edge comes 3.5 to 8.1 ns after en rises, and its last falling edge 2.6 to 7.3 ns
-after en falls, over the four corners (enable bench, schematic). If en stays low for 10 to 35 ns,
-the flop is also cleared directly, so that a flop left set at power-up cannot hold clk_out high
-while the XOR tree stands still.
+The combiner orders the change. When en rises, its run output (en or the flop's output) starts
+the limiters' gated stages at once, and en reaches the output gate through a delay line of about
+2.4 ns at tt and a flop that takes it on a falling edge of the combined clock. The gate therefore
+opens while the combined clock is low and the XOR tree is already running. When en falls, the
+flop closes the gate on a falling edge in the same way, and run keeps the limiters going until
+then. clk_out's first rising edge comes 3.5 to 8.1 ns after en rises, and its last falling edge
+2.6 to 7.3 ns after en falls, over the four corners (enable bench, schematic, en held high and
+then low for 15 ns each time). If en stays low for 10 to 35 ns, the flop is also cleared
+directly, so that a flop left set at power-up cannot hold clk_out high while the XOR tree stands
+still.
+
+The first and the last pulse are whole if en stays high until after clk_out's first rising edge.
+A shorter en pulse can cut one pulse short: if en falls after the flop's first latch has taken it
+but before the flop's output has risen, run stops the limiters at once, and the gate opens later
+as the XOR tree restarts, at any phase. No bench drives en with pulses that short.
 
 Benches
 -------

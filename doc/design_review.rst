@@ -267,6 +267,11 @@ measured (RV-1 to RV-12).
      - A flop clocked from g switches the gate only while g is low, once the limiters run, and
        keeps them running until the gate is closed.
      - enable bench (own rows enable_duty and disable_pulse), clock bench (own row runts).
+   * - RV-11, short en
+     - An en pulse that falls before clk_out's first rising edge can cut one pulse short.
+     - low
+     - The datasheet requires en high until that edge.
+     - No bench: the enable bench holds en high for 15 ns.
    * - RV-12
      - A met row can read as unmeasured when it is far under its limit.
      - low
