@@ -6,9 +6,10 @@ worked concrete cases through the architecture by hand, and the plan was changed
 second reading of the plan and the specification (SR-1 to SR-3) found three more cases, and a
 review of the first landing (RV-1 to RV-12) found twelve. The drawn core and its revised plan
 were reviewed next (RV-13 to RV-24), and the mate-pair limiter that answers RV-13 and RV-14 was
-reviewed on its own (LR-1 to LR-6). Each line
-below gives the failing case in short, its severity, the fix, and the test or run that covers it
-now. Where nothing covers it yet, the line says so, and the part is on the pending list
+reviewed on its own (LR-1 to LR-6). A review of the mate-pair limiter's landing and of a plan
+for a sleep mode found nine more (RV-25 to RV-33). Each line below gives the failing case in
+short, its severity, the fix, and the test or run that covers it now. Where nothing covers it
+yet, the line says so. A row of the specification that is not met is on the pending list
 (signoff/pending).
 
 Runs named here are ``signoff run signoff/eurythm.toml`` at every corner, with the polyphase core
@@ -448,3 +449,92 @@ corner and sleep time given.
      - Accepted. The cell's comment says that the loop halves the offset from ahead and takes out
        about a quarter of the amplifiers' own.
      - limiter_rise_sigma and limiter_fall_sigma.
+
+Review of the mate-pair limiter's landing, and of a sleep mode
+--------------------------------------------------------------
+
+Read from the netlists, from CI's own run of the mate-pair limiter's landing and from runs
+outside CI (RV-25 to RV-28), then from the plan revised for a sleep mode and a drawn limiter
+(RV-29 to RV-33). The failing cases give the reviewer's figures. Figures in the other columns are
+CI's clean-clone run of this revision, polyphase core extracted, every other block from its
+schematic. Neither the sleep mode nor the drawn limiter is built, so most of these cases are
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-25
+     - At ss_cold the spur bench stops at two of CI's 20 seeds: the limiter edges lead the output
+       edges by 0.93 to 1.08 ns there against the 1/32 of a period (626 ps) that the bench's
+       window assumes, so mismatch moves an edge across the window's edge. The other 18 seeds read
+       25.7 to 34.6 dB.
+     - high
+     - Not fixed. The bench still takes the edges in that window, and the spur row runs at
+       tt alone (30.2 dB at the worst of the 20 seeds, model fed by the extracted core).
+     - Not covered yet: no spur run at ss_cold, and no test of the edge picking across the
+       window's boundary.
+   * - RV-26
+     - The whole-circuit run started from the settling run's state moves the tap pairs' phase by
+       up to 64 ps, decaying over about 300 ns, so the clock bench's window (180 to 340 ns) still
+       sees 6 to 17 ps of drift, and the agree bench starts its window five crystal periods after
+       enable to step past it.
+     - high
+     - Not fixed. The state transfer and the two windows are unchanged since the review, and the
+       tap pairs' drift was not measured again.
+     - Not covered yet: no row holds the transfer's own drift.
+   * - RV-27
+     - Sleep draws 90% of running current, because every self-biased stage runs with en low.
+     - high
+     - Not fixed: no sleep input is built. 1.622 mA asleep at tt, 0.805 to 2.476 mA over the
+       corners (clock bench, settling run).
+     - Not covered yet. The clock bench prints the asleep current; no row holds it.
+   * - RV-28
+     - Running current sits at its cap: 1.796 mA at tt against 1.8, with the limiters over their
+       share.
+     - medium
+     - Not fixed: 1.796 mA at tt, limiters 1094 uA against their 800 uA share (RV-24). No sleep
+       devices exist yet to draw anything while running.
+     - supply_current and the block currents that the clock bench prints.
+   * - RV-29
+     - A separate whole-circuit bench woken from sleep, a spur row at ss_cold and extracted
+       limiters would take CI past the two-core limit.
+     - high
+     - None of these benches is built. Three clean-clone runs of CI on this revision's netlists
+       printed 152, 306 and 314 CPU minutes as the build machine's speed varied, against the aim
+       of about 175.
+     - CI's printed CPU time. No run held to two cores has been made.
+   * - RV-30
+     - A keeper cannot hold a follower whose drain stays connected in sleep.
+     - high
+     - Not built: the followers run in every state, as no sleep input exists.
+     - Not covered yet.
+   * - RV-31
+     - en drives the gated stages and the output at once, so an edge of en can cut a pulse, and
+       on exit from sleep limiters restarting with skew can narrow XOR pulses through zero.
+     - medium
+     - For en, the combiner orders the change (RV-11). No sleep input is built.
+     - enable bench (enable_duty 49.5 to 51.1% and disable_pulse 49.6 to 51.1% at the four
+       corners) and the runts row (0). The enable bench steps en by an eighth of an output period
+       (313 ps), not by 60 ps, and has no sleep case.
+   * - RV-32
+     - Wake benches at nominal devices cannot see the keepers' offsets, each first stage's trip or
+       each pair's loop state.
+     - high
+     - Not built: no sleep input. limiter_wake holds the wake from en low at nominal devices
+       (2.8 to 4.7 ns over the corners). The limiter bench's 20 seeds at tt print 3.64 to
+       3.70 ns, and no row holds them.
+     - Not covered yet: no wake row at mismatch seeds, and no sleep case.
+   * - RV-33
+     - The limiter's falling edge reads 21.4 ps against 22, and a drawn cell's plates and wiring
+       on ea and eb would take the margin.
+     - medium
+     - Not fixed: the limiter is not drawn, and its schematic carries no estimate of plate or
+       wiring capacitance on ea, eb, da or db.
+     - Not covered yet. limiter_rise_sigma and limiter_fall_sigma hold the schematic (18.6 and
+       21.4 ps at 20 seeds at tt).
