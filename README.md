@@ -123,15 +123,15 @@ make plots             # the datasheet's curves from the last signoff run (needs
 
 `make test` is what CI runs (`.ci/run`, which also installs the Python packages, builds the layout
 and prints the pending list with its own wall and CPU time). With the combiner's ordered enable
-and the enable bench, two clean-clone runs of CI on the 8-core build machine took 23.1 and 43.3
-minutes and 152 and 306 CPU minutes, against the aim of 30 minutes and about 175 CPU minutes. The
-second ran the same netlists (its revision changes comments and documents only), so the machine's
-speed made the difference. Before them, with the mate-pair limiter, three clean-clone runs took
-12.1 to 20.1 minutes and 86 to 144 CPU minutes as the machine's speed varied. The earlier
-design's clean-clone runs took 19 to 32 minutes and 120 to 191 CPU minutes, and 70 minutes held
-to two cores (`taskset -c 0,1`). A two-core run of this revision was not made. At 152 CPU
-minutes it scales to roughly 80 to 100 minutes, inside the 120-minute limit; at 306 CPU minutes
-to about 155 minutes, over it. Neither estimate was run.
+and the enable bench, three clean-clone runs of CI on the 8-core build machine took 23.1, 43.3
+and 45.1 minutes and 152, 306 and 314 CPU minutes, against the aim of 30 minutes and about 175
+CPU minutes. The later two ran the same netlists (their revisions change comments and documents
+only), so the machine's speed made the difference. Before them, with the mate-pair limiter,
+three clean-clone runs took 12.1 to 20.1 minutes and 86 to 144 CPU minutes as the machine's
+speed varied. The earlier design's clean-clone runs took 19 to 32 minutes and 120 to 191 CPU
+minutes, and 70 minutes held to two cores (`taskset -c 0,1`). A two-core run of this revision
+was not made. At 152 CPU minutes it scales to roughly 80 to 100 minutes, inside the 120-minute
+limit; at 306 to 314 CPU minutes to about 155 minutes, over it. Neither estimate was run.
 
 ## Tools
 
